@@ -17,9 +17,9 @@ CORE_PART := spice/core.spice spice/filter.spice build/spice/rectifier.spice \
 # Netlists
 # ------------------------------------------------------------------------------
 
-.PHONY: all netlists cells clean
+.PHONY: all netlists cells layout clean
 
-all: cells
+all: cells layout
 
 netlists: $(LEAF)
 
@@ -40,6 +40,26 @@ build/spice/%.spice: xschem/%.sch $(XSCHEMRC)
 	    -o ../build/spice -N $*.spice $*.sch > /dev/null
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no subcircuit"; rm -f $@; exit 1; }
 
+# ------------------------------------------------------------------------------
+# Drawn core
+# ------------------------------------------------------------------------------
+
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: build/layout/core.gds
+
+# Magic reports a script error and still exits 0, so the GDS written on the
+# script's last line is the only sign that the drawing finished.
+build/layout/core.gds: layout/core.tcl layout/finish_gds.py build/cells/core.spice
+	rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && CORE_NETLIST=../cells/core.spice CORE_LAYOUT_DIR=. \
+	    magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/core.tcl < /dev/null > magic.log 2>&1
+	@test -f $@ || { grep -i error build/layout/magic.log | head; echo "core layout not written"; exit 1; }
+	python3 layout/finish_gds.py $@
+
+doc/core_layout.png: build/layout/core.gds layout/picture.py
+	python3 layout/picture.py $< $@
+
 clean:
 	rm -rf build
 
@@ -53,9 +73,11 @@ demo: cells
 	signoff sim signoff/saswur.toml decode --corner tt --at rf_mv=40
 	python3 benches/plot.py build/signoff/saswur.sim.decode build/demo/decode.png
 
-test: cells
+test: cells layout
 	python3 -m pytest -q tests
+	signoff run signoff/core.toml; core=$$?; \
 	signoff run signoff/saswur.toml; status=$$?; \
+	[ $$core -eq 0 ] || status=$$core; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 
 # ------------------------------------------------------------------------------
