@@ -169,6 +169,30 @@ set tracks [dict create]
 # net -> list of {x y} points that need a via2 down onto the track
 set drops  [dict create]
 
+# The other half of a differential net, or "".
+proc partner {net} {
+    set pairs {act rep gate_active gate_replica outp outn}
+    set index [lsearch $pairs $net]
+    if {$index >= 0} {
+        return [lindex $pairs [expr {$index ^ 1}]]
+    }
+    if {[string match xactive/* $net]} {
+        return "xreplica/[string range $net 8 end]"
+    }
+    if {[string match xreplica/* $net]} {
+        return "xactive/[string range $net 9 end]"
+    }
+    set leaf [lindex [split $net /] end]
+    set stem [string range $net 0 end-[string length $leaf]]
+    foreach {one other} {xp xn midp midn taila tailb} {
+        if {$leaf eq $one}   { return "$stem$other" }
+        if {$leaf eq $other} { return "$stem$one" }
+    }
+    return ""
+}
+
+# Both halves of a differential net get adjacent tracks in a channel, so
+# they see the same neighbours.
 proc track_y {channel net} {
     global tracks channel_base track_pitch
     if {![dict exists $tracks $channel $net]} {
@@ -176,8 +200,12 @@ proc track_y {channel net} {
         if {[dict exists $tracks $channel]} {
             set count [dict size [dict get $tracks $channel]]
         }
-        set y [expr {[dict get $channel_base $channel] + ($count + 0.5) * $track_pitch}]
-        dict set tracks $channel $net [list $y 1e9 -1e9]
+        set base [dict get $channel_base $channel]
+        dict set tracks $channel $net [list [expr {$base + ($count + 0.5) * $track_pitch}] 1e9 -1e9]
+        set other [partner $net]
+        if {$other ne "" && ![dict exists $tracks $channel $other]} {
+            dict set tracks $channel $other [list [expr {$base + ($count + 1.5) * $track_pitch}] 1e9 -1e9]
+        }
     }
     return [lindex [dict get $tracks $channel $net] 0]
 }
@@ -375,34 +403,44 @@ proc mos_row {channel type x y units} {
     set base [expr {$device_bottom + $tallest + 0.8}]
     dict set channel_base $channel $base
 
-    set cursor $x
-    set bodies {}
+    # Units with one body share an island of taps, and a PMOS island its
+    # own well. Islands of different bodies are kept well apart.
+    set islands {}
+    set cursor  [expr {$x + 0.8}]
+    set start   $cursor
+    set body    ""
     foreach unit $units {
-        lassign [place_mos $channel $unit $cursor $device_bottom] right body
-        lappend bodies $body
+        lassign [unit_device $unit] device count
+        set unit_body [lindex [lindex $device 2] 3]
+        if {$body ne "" && $unit_body ne $body} {
+            lappend islands [list $start [expr {$cursor - $device_gap}] $body]
+            set cursor [expr {$cursor + 4.0}]
+            set start  $cursor
+        }
+        set body $unit_body
+        lassign [place_mos $channel $unit $cursor $device_bottom] right
         set cursor [expr {$right + $device_gap}]
     }
+    lappend islands [list $start [expr {$cursor - $device_gap}] $body]
     set row_right $cursor
 
-    # taps along the bottom of the row
-    set body [lindex $bodies 0]
-    foreach other $bodies {
-        if {$other ne $body} { error "row $channel mixes bodies $body and $other" }
+    foreach island $islands {
+        lassign $island left right body
+        if {$type eq "pmos"} {
+            paint_box nwell [expr {$left - 0.8 - $well_margin - 0.4}] [expr {$y - 0.4}] \
+                [expr {$right + $well_margin + 0.4}] [expr {$base - 0.4}]
+            paint_box nsd $left $y $right [expr {$y + $tap_height}]
+            paint_box nsc [expr {$left + 0.1}] [expr {$y + 0.1}] [expr {$right - 0.1}] [expr {$y + $tap_height - 0.1}]
+        } else {
+            paint_box psd $left $y $right [expr {$y + $tap_height}]
+            paint_box psc [expr {$left + 0.1}] [expr {$y + 0.1}] [expr {$right - 0.1}] [expr {$y + $tap_height - 0.1}]
+        }
+        paint_box metal1 $left $y $right [expr {$y + $tap_height}]
+        set tap_x [expr {$left - 0.8}]
+        paint_box metal1 $tap_x $y $left [expr {$y + $tap_height}]
+        via_at via1 [expr {$tap_x + 0.2}] [expr {$y + $tap_height / 2}]
+        rise $channel $body [expr {$tap_x + 0.2}] [expr {$y + $tap_height / 2 - 0.15}]
     }
-    if {$type eq "pmos"} {
-        paint_box nwell [expr {$x - $well_margin - 0.4}] [expr {$y - 0.4}] \
-            [expr {$row_right - $device_gap + $well_margin + 0.4}] [expr {$base - 0.4}]
-        paint_box nsd $x $y [expr {$row_right - $device_gap}] [expr {$y + $tap_height}]
-        paint_box nsc [expr {$x + 0.1}] [expr {$y + 0.1}] [expr {$row_right - $device_gap - 0.1}] [expr {$y + $tap_height - 0.1}]
-    } else {
-        paint_box psd $x $y [expr {$row_right - $device_gap}] [expr {$y + $tap_height}]
-        paint_box psc [expr {$x + 0.1}] [expr {$y + 0.1}] [expr {$row_right - $device_gap - 0.1}] [expr {$y + $tap_height - 0.1}]
-    }
-    paint_box metal1 $x $y [expr {$row_right - $device_gap}] [expr {$y + $tap_height}]
-    set tap_x [expr {$x - 0.8}]
-    paint_box metal1 $tap_x $y $x [expr {$y + $tap_height}]
-    via_at via1 [expr {$tap_x + 0.2}] [expr {$y + $tap_height / 2}]
-    rise $channel $body [expr {$tap_x + 0.2}] [expr {$y + $tap_height / 2 - 0.15}]
 
     set count [dict size [dict get $tracks $channel]]
     set top [expr {$base + ($count + 0.5) * $track_pitch + $row_gap}]
@@ -418,6 +456,19 @@ proc mos_row {channel type x y units} {
 proc finish {spine_left} {
     global tracks spine_pitch spine_width track_width ports top
 
+    # halves of a differential net span the same length in every channel
+    dict for {channel entries} $tracks {
+        dict for {net entry} $entries {
+            set other [partner $net]
+            if {$other eq "" || ![dict exists $entries $other]} continue
+            lassign $entry y low high
+            lassign [dict get $entries $other] - other_low other_high
+            set low  [expr {min($low, $other_low)}]
+            set high [expr {max($high, $other_high)}]
+            dict set tracks $channel $net [list $y $low $high]
+        }
+    }
+
     # channels of each net
     set channels [dict create]
     dict for {channel entries} $tracks {
@@ -430,9 +481,15 @@ proc finish {spine_left} {
     set spine_x [dict create]
     set index 0
     foreach net [lsort [dict keys $channels]] {
+        if {[dict exists $spine_x $net]} continue
+        set other [partner $net]
         if {[llength [dict get $channels $net]] > 1 || $net in $ports} {
             dict set spine_x $net [expr {$spine_left + $index * $spine_pitch}]
             incr index
+            if {$other ne "" && [dict exists $channels $other]} {
+                dict set spine_x $other [expr {$spine_left + $index * $spine_pitch}]
+                incr index
+            }
         }
     }
 
@@ -455,6 +512,17 @@ proc finish {spine_left} {
             }
             dict set low  $net [expr {min([dict get $low $net], $y)}]
             dict set high $net [expr {max([dict get $high $net], $y)}]
+        }
+    }
+    foreach net [dict keys $low] {
+        set other [partner $net]
+        if {$other ne "" && [dict exists $low $other]} {
+            set bottom [expr {min([dict get $low $net], [dict get $low $other])}]
+            set upper  [expr {max([dict get $high $net], [dict get $high $other])}]
+            foreach half_net [list $net $other] {
+                dict set low  $half_net $bottom
+                dict set high $half_net $upper
+            }
         }
     }
     set half [expr {$spine_width / 2}]
