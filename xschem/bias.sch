@@ -65,20 +65,20 @@ C {lab_pin.sym} 1020 -130 0 0 {name=l31 lab=vdd}
 C {lab_pin.sym} 980 -100 0 0 {name=l32 lab=en}
 C {lab_pin.sym} 1020 -70 0 0 {name=l33 lab=pbias}
 C {lab_pin.sym} 1020 -100 0 0 {name=l34 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1150 -100 0 0 {name=MV l=10u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {two units, leg current} 1200 -110 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1150 -100 0 0 {name=MV l=10u w=6u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {three units, leg current} 1200 -110 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1170 -130 0 0 {name=l35 lab=vdd}
 C {lab_pin.sym} 1130 -100 0 0 {name=l36 lab=pbias}
 C {lab_pin.sym} 1170 -70 0 0 {name=l37 lab=vref}
 C {lab_pin.sym} 1170 -100 0 0 {name=l38 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1150 40 0 0 {name=MV2 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {same as the upper shifter} 1200 30 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1150 40 0 0 {name=MV2 l=2u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {same as the upper shifter, well at vref} 1200 30 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1170 10 0 0 {name=l39 lab=vref}
-C {lab_pin.sym} 1130 40 0 0 {name=l40 lab=vref}
+C {lab_pin.sym} 1130 40 0 0 {name=l40 lab=vrefshift}
 C {lab_pin.sym} 1170 70 0 0 {name=l41 lab=vrefshift}
-C {lab_pin.sym} 1170 40 0 0 {name=l42 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1150 160 0 0 {name=MV1 l=6u w=0.75u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {5 fingers of 0.15u, 4.2 times narrower than the lower shifter} 1200 150 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1170 40 0 0 {name=l42 lab=vref}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1150 160 0 0 {name=MV1 l=20u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {one unit of the lower shifter, three times its current density} 1200 150 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1170 130 0 0 {name=l43 lab=vrefshift}
 C {lab_pin.sym} 1130 160 0 0 {name=l44 lab=vrefshift}
 C {lab_pin.sym} 1170 190 0 0 {name=l45 lab=vss}
