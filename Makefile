@@ -84,10 +84,21 @@ test: cells layout
 # Recorded runs outside CI
 # ------------------------------------------------------------------------------
 
-.PHONY: startup-burst
+.PHONY: startup-burst crossings
 
 # Start-up at slow and cold with a 40 mV burst 200 us after enable.
 startup-burst: cells
 	signoff sim signoff/saswur.toml startup --corner ss_cold --at burst=1
 	python3 benches/measure.py decode \
 	    "$$(find build/signoff/saswur.sim.startup -name startup.dat | head -n 1)" --prefix burst_
+
+# Each block's shortest bench at the crossings of the ranges, and decode at
+# fast and hot with the capacitors at wcs, written to doc/crossings.rst.
+CROSSINGS := ss_cold,ss_cold_bcs,ff_hot_low,ff_hot_wcs
+
+crossings: cells layout
+	-signoff sim benches/crossings.toml filter stability comparator supply \
+	    --corner $(CROSSINGS) --samples 0 --out build/crossings/blocks
+	-signoff sim benches/crossings.toml decode --corner ff_hot_wcs \
+	    --at rf_mv=40 --out build/crossings/decode
+	python3 benches/crossings.py build/crossings/blocks build/crossings/decode doc/crossings.rst

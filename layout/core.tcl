@@ -221,6 +221,7 @@ proc rise {channel net x y} {
     global riser_width
     set top  [track_y $channel $net]
     set half [expr {$riser_width / 2}]
+    set y    [expr {min($y, $top - 0.6)}]
     paint_box metal2 [expr {$x - $half}] $y [expr {$x + $half}] [expr {$top + 0.15}]
     via_at via2 $x $top
     widen_track $channel $net $x
@@ -690,22 +691,22 @@ proc capacitor_array {channel x y grid} {
 # ------------------------------------------------------------------------------
 
 # Two devices split into count units each and interleaved ABBA, with a
-# dummy of the first at each end.
+# dummy of the first at each end. A device whose fingers do not divide by
+# count is split into one unit a finger.
 proc centroid {first second count} {
     global devices
     set fingers [dict get [lindex [dict get $devices $first] 3] ng]
-    if {$fingers % $count != 0 && $fingers > 1} {
-        split_device $first 1
-        split_device $second 1
-        return [list "dummy:$first" "$first:0" "$second:0" "dummy:$first"]
+    if {$fingers % $count != 0} {
+        set count $fingers
     }
     split_device $first $count
     split_device $second $count
     set order [list "dummy:$first"]
-    for {set index 0} {$index < $count} {incr index 2} {
-        lappend order "$first:$index" "$second:$index"
-        if {$index + 1 < $count} {
-            lappend order "$second:[expr {$index + 1}]" "$first:[expr {$index + 1}]"
+    for {set index 0} {$index < $count} {incr index} {
+        if {$index % 2 == 0} {
+            lappend order "$first:$index" "$second:$index"
+        } else {
+            lappend order "$second:$index" "$first:$index"
         }
     }
     lappend order "dummy:$first"
@@ -765,15 +766,25 @@ set cursor_y [capacitor_array capacitors 2.0 $cursor_y {
 
 set cursor_y [resistor_row resistors 2.0 $cursor_y {xrb_active xrb_replica} 8]
 
-# detector pair as a cross-coupled quad, loads and shifters ABBA
+# Detector pair as a cross-coupled quad, lower shifters and loads ABBA.
+# The upper shifters sit in wells at act and rep, so theirs are mirrored
+# islands rather than interleaved.
 split_device xactive/xmd  2
 split_device xreplica/xmd 2
+split_device xactive/xms2  2
+split_device xreplica/xms2 2
 set explicit {
     {nmos detectors_lower {dummy:xactive/xmd xactive/xmd:0 xreplica/xmd:0 dummy:xactive/xmd}}
     {nmos detectors_upper {dummy:xactive/xmd xreplica/xmd:1 xactive/xmd:1 dummy:xactive/xmd}}
+    {pmos upper_shifters  {xreplica/xms2:0 xactive/xms2:0 xactive/xms2:1 xreplica/xms2:1}}
 }
-lappend explicit [list nmos shifters [centroid xactive/xms1 xreplica/xms1 2]]
-lappend explicit [list pmos loads    [centroid xactive/xml2 xreplica/xml2 2]]
+lappend explicit [list nmos lower_shifters [centroid xactive/xms1 xreplica/xms1 2]]
+foreach load {xml1 xml2} {
+    split_device xactive/$load  2
+    split_device xreplica/$load 2
+    lappend explicit [list pmos ${load}_lower [list dummy:xactive/$load xactive/$load:0 xreplica/$load:0 dummy:xactive/$load]]
+    lappend explicit [list pmos ${load}_upper [list dummy:xactive/$load xreplica/$load:1 xactive/$load:1 dummy:xactive/$load]]
+}
 
 # filter pairs, each pair ABBA
 foreach stage {xin1 xin2 xfb} {
@@ -796,7 +807,7 @@ foreach row $explicit {
     }
 }
 set index 0
-foreach row [remaining_rows $placed 100.0] {
+foreach row [remaining_rows $placed 140.0] {
     lassign $row model paths
     lappend explicit [list [expr {$model eq "sg13_lv_pmos" ? "pmos" : "nmos"}] rest$index $paths]
     incr index
