@@ -31,6 +31,10 @@ Vcode_high   code_high 0       {vdd}
 Xdac         vdd 0 outp outn code_high 0 0 0 0 pbias         dac
 Xcomparator  vdd 0 outp outn en wake pbias                   comparator
 
+* Gear integration, because the transient that settles the operating point
+* stops with a time step too small at ss_cold under the trapezoidal rule.
+.option method=gear reltol=1e-4
+
 * test signal straight onto rfin, which the board holds at ground at baseband
 Vrf          rfin     0        dc 0 ac 1
 

@@ -191,20 +191,27 @@ proc partner {net} {
     return ""
 }
 
-# Both halves of a differential net get adjacent tracks in a channel, so
-# they see the same neighbours.
+# Both halves of a differential net get tracks in one channel, each with an
+# empty slot on either side, so they see alike neighbours and little of
+# each other: coupling between the halves loads the differential signal.
+set slots [dict create]
+
 proc track_y {channel net} {
-    global tracks channel_base track_pitch
+    global tracks channel_base track_pitch slots
     if {![dict exists $tracks $channel $net]} {
-        set count 0
-        if {[dict exists $tracks $channel]} {
-            set count [dict size [dict get $tracks $channel]]
+        if {![dict exists $slots $channel]} {
+            dict set slots $channel 0
         }
-        set base [dict get $channel_base $channel]
-        dict set tracks $channel $net [list [expr {$base + ($count + 0.5) * $track_pitch}] 1e9 -1e9]
+        set next  [dict get $slots $channel]
+        set base  [dict get $channel_base $channel]
         set other [partner $net]
         if {$other ne "" && ![dict exists $tracks $channel $other]} {
-            dict set tracks $channel $other [list [expr {$base + ($count + 1.5) * $track_pitch}] 1e9 -1e9]
+            dict set tracks $channel $net   [list [expr {$base + ($next + 1.5) * $track_pitch}] 1e9 -1e9]
+            dict set tracks $channel $other [list [expr {$base + ($next + 3.5) * $track_pitch}] 1e9 -1e9]
+            dict set slots $channel [expr {$next + 5}]
+        } else {
+            dict set tracks $channel $net [list [expr {$base + ($next + 0.5) * $track_pitch}] 1e9 -1e9]
+            dict set slots $channel [expr {$next + 1}]
         }
     }
     return [lindex [dict get $tracks $channel $net] 0]
@@ -443,8 +450,8 @@ proc mos_row {channel type x y units} {
         rise $channel $body [expr {$tap_x + 0.2}] [expr {$y + $tap_height / 2 - 0.15}]
     }
 
-    set count [dict size [dict get $tracks $channel]]
-    set top [expr {$base + ($count + 0.5) * $track_pitch + $row_gap}]
+    global slots
+    set top [expr {$base + ([dict get $slots $channel] + 0.5) * $track_pitch + $row_gap}]
     return [list $row_right $top]
 }
 
@@ -485,10 +492,12 @@ proc finish {spine_left} {
         if {[dict exists $spine_x $net]} continue
         set other [partner $net]
         if {[llength [dict get $channels $net]] > 1 || $net in $ports} {
-            dict set spine_x $net [expr {$spine_left + $index * $spine_pitch}]
-            incr index
             if {$other ne "" && [dict exists $channels $other]} {
-                dict set spine_x $other [expr {$spine_left + $index * $spine_pitch}]
+                dict set spine_x $net   [expr {$spine_left + ($index + 1) * $spine_pitch}]
+                dict set spine_x $other [expr {$spine_left + ($index + 3) * $spine_pitch}]
+                incr index 5
+            } else {
+                dict set spine_x $net [expr {$spine_left + $index * $spine_pitch}]
                 incr index
             }
         }
@@ -608,8 +617,8 @@ proc resistor_row {channel x y resistors segments} {
         }
     }
 
-    set count [dict size [dict get $tracks $channel]]
-    return [expr {[dict get $channel_base $channel] + ($count + 0.5) * $track_pitch + $row_gap}]
+    global slots
+    return [expr {[dict get $channel_base $channel] + ([dict get $slots $channel] + 0.5) * $track_pitch + $row_gap}]
 }
 
 # ------------------------------------------------------------------------------
@@ -682,8 +691,8 @@ proc capacitor_array {channel x y grid} {
     foreach riser $risers {
         rise_high $channel {*}$riser
     }
-    set count [dict size [dict get $tracks $channel]]
-    return [expr {[dict get $channel_base $channel] + ($count + 0.5) * $track_pitch + $row_gap}]
+    global slots
+    return [expr {[dict get $channel_base $channel] + ([dict get $slots $channel] + 0.5) * $track_pitch + $row_gap}]
 }
 
 # ------------------------------------------------------------------------------
