@@ -778,30 +778,42 @@ set cursor_y [resistor_row resistors 2.0 $cursor_y {xrb_active xrb_replica} 8]
 # Detector pair as a cross-coupled quad, lower shifters and loads ABBA.
 # The upper shifters sit in wells at act and rep, so theirs are mirrored
 # islands rather than interleaved.
-split_device xactive/xmd  2
-split_device xreplica/xmd 2
+split_device xactive/xmd   2
+split_device xreplica/xmd  2
 split_device xactive/xms2  2
 split_device xreplica/xms2 2
 set explicit {
     {nmos detectors_lower {dummy:xactive/xmd xactive/xmd:0 xreplica/xmd:0 dummy:xactive/xmd}}
     {nmos detectors_upper {dummy:xactive/xmd xreplica/xmd:1 xactive/xmd:1 dummy:xactive/xmd}}
-    {pmos upper_shifters  {xreplica/xms2:0 xactive/xms2:0 xactive/xms2:1 xreplica/xms2:1}}
 }
 lappend explicit [list nmos lower_shifters [centroid xactive/xms1 xreplica/xms1 2]]
-foreach load {xml1 xml2} {
+lappend explicit {pmos upper_shifters {xreplica/xms2:0 xactive/xms2:0 xactive/xms2:1 xreplica/xms2:1}}
+
+# Rows that touch act and rep follow one another, so their spines stay
+# short: the second load stage drives them and the input pairs read them.
+foreach load {xml2 xml1} {
     split_device xactive/$load  2
     split_device xreplica/$load 2
-    lappend explicit [list pmos ${load}_lower [list dummy:xactive/$load xactive/$load:0 xreplica/$load:0 dummy:xactive/$load]]
-    lappend explicit [list pmos ${load}_upper [list dummy:xactive/$load xreplica/$load:1 xactive/$load:1 dummy:xactive/$load]]
+    set quad($load) [list \
+        [list pmos ${load}_lower [list dummy:xactive/$load xactive/$load:0 xreplica/$load:0 dummy:xactive/$load]] \
+        [list pmos ${load}_upper [list dummy:xactive/$load xreplica/$load:1 xactive/$load:1 dummy:xactive/$load]]]
 }
+lappend explicit {*}$quad(xml2)
 
-# filter pairs, each pair ABBA
-foreach stage {xin1 xin2 xfb} {
+# filter pairs, each pair ABBA, the input stages first
+foreach stage {xin1 xin2} {
     set prefix xfilter/xbiquad/$stage
-    lappend explicit [list pmos ${stage}_pairs [concat \
+    set row [concat \
         [centroid $prefix/xmwidep $prefix/xmwiden 2] \
-        [centroid $prefix/xmnarrown $prefix/xmnarrowp 2]]]
+        [centroid $prefix/xmnarrown $prefix/xmnarrowp 2]]
+    if {$stage eq "xin1"} { lappend row xmdummy }
+    lappend explicit [list pmos ${stage}_pairs $row]
 }
+lappend explicit {*}$quad(xml1)
+set prefix xfilter/xbiquad/xfb
+lappend explicit [list pmos xfb_pairs [concat \
+    [centroid $prefix/xmwidep $prefix/xmwiden 2] \
+    [centroid $prefix/xmnarrown $prefix/xmnarrowp 2]]]
 foreach stage {xdamp xout1 xout2} {
     set prefix xfilter/xbiquad/$stage
     lappend explicit [list pmos ${stage}_pair [centroid $prefix/xminp $prefix/xminn 2]]
