@@ -389,6 +389,19 @@ proc place_mos {channel unit x y} {
     return [list $right $body]
 }
 
+# A dummy is a bare gate of the unit's length and finger width at the end
+# of a row, so the end units see the same poly around them as the inner
+# ones. It is no transistor, which would cost the simulator a device.
+proc dummy_gate {unit x y} {
+    lassign [unit_device $unit] device count
+    lassign $device path model nets params
+    set length  [microns [dict get $params l]]
+    set fingers [dict get $params ng]
+    set width   [expr {[microns [dict get $params w]] / $count / max(1, $fingers / $count)}]
+    paint_box poly $x [expr {$y + 0.4}] [expr {$x + $length}] [expr {$y + 0.4 + $width + 0.36}]
+    return [expr {$x + $length}]
+}
+
 # ------------------------------------------------------------------------------
 # Rows
 # ------------------------------------------------------------------------------
@@ -426,7 +439,11 @@ proc mos_row {channel type x y units} {
             set start  $cursor
         }
         set body $unit_body
-        lassign [place_mos $channel $unit $cursor $device_bottom] right
+        if {[string match "dummy:*" $unit]} {
+            set right [dummy_gate $unit $cursor $device_bottom]
+        } else {
+            lassign [place_mos $channel $unit $cursor $device_bottom] right
+        }
         set cursor [expr {$right + $device_gap}]
     }
     lappend islands [list $start [expr {$cursor - $device_gap}] $body]
