@@ -22,7 +22,7 @@ Venable      en       0        {vdd}
 
 Xbias        vdd 0 en iref pbias vref                bias
 Xota         vdd 0 rep vref vg pbias                 ota
-Xcore        vdd 0 rfin vg rep vref pbias outp outn  core
+Xcore        vdd 0 rfin vg rep act vref pbias outp outn  core
 
 * ------------------------------------------------------------------------------
 * RF from 50 ohm through the board match

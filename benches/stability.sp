@@ -19,7 +19,7 @@ Creference   iref     0        1p
 
 Xbias        vdd 0 en iref pbias vref                    bias
 Xota         vdd 0 rep vref drive3 pbias                 ota
-Xcore        vdd 0 rfin load3 rep vref pbias outp outn   core
+Xcore        vdd 0 rfin load3 rep act vref pbias outp outn   core
 
 .param carrier_hz = 915meg
 .param match_l    = 55n

@@ -273,6 +273,7 @@ proc unit_device {unit} {
 # Place a MOS unit with its lower-left corner at x and its diffusion bottom
 # near y, and rise its terminals into the channel. Returns its right edge.
 proc place_mos {channel unit x y} {
+    global instance_count
     lassign [unit_device $unit] device count
     lassign $device path model nets params
     lassign $nets drain gate source body
@@ -303,9 +304,18 @@ proc place_mos {channel unit x y} {
     dict set parameters viadrn     0
     dict set parameters viagate    0
 
-    global instance_count
+    # x is the unit's right edge. Its width is known only once drawn, so the
+    # first drawing is measured, deleted and drawn again in its place.
     incr instance_count
     set name "[string map {/ _ : _} $unit]_$instance_count"
+    box values [snap $x] [snap $y] [snap $x] [snap $y]
+    magic::gencell sg13g2::$generator $name {*}$parameters
+    select cell $name
+    lassign [box values] left bottom right upper
+    delete
+    incr instance_count
+    set name "[string map {/ _ : _} $unit]_$instance_count"
+    set x [expr {$x - ($right - $left)}]
     box values [snap $x] [snap $y] [snap $x] [snap $y]
     magic::gencell sg13g2::$generator $name {*}$parameters
     select cell $name
@@ -386,7 +396,7 @@ proc place_mos {channel unit x y} {
     paint_box metal2 [expr {$bar_x - 0.18}] [expr {$bar_y - 0.18}] [expr {$riser_x + 0.15}] [expr {$bar_y + 0.18}]
     rise $channel $gate $riser_x [expr {$bar_y - 0.15}]
 
-    return [list $right $body]
+    return [list $left $body]
 }
 
 # A dummy is a bare gate of the unit's length and finger width at the end
@@ -398,8 +408,8 @@ proc dummy_gate {unit x y} {
     set length  [microns [dict get $params l]]
     set fingers [dict get $params ng]
     set width   [expr {[microns [dict get $params w]] / $count / max(1, $fingers / $count)}]
-    paint_box poly $x [expr {$y + 0.4}] [expr {$x + $length}] [expr {$y + 0.4 + $width + 0.36}]
-    return [expr {$x + $length}]
+    paint_box poly [expr {$x - $length}] [expr {$y + 0.4}] $x [expr {$y + 0.4 + $width + 0.36}]
+    return [expr {$x - $length}]
 }
 
 # ------------------------------------------------------------------------------
@@ -424,30 +434,32 @@ proc mos_row {channel type x y units} {
     set base [expr {$device_bottom + $tallest + 0.8}]
     dict set channel_base $channel $base
 
-    # Units with one body share an island of taps, and a PMOS island its
-    # own well. Islands of different bodies are kept well apart.
+    # Rows are drawn from the right, where the spines run, so that every
+    # track is as short as its row. Units with one body share an island of
+    # taps, and a PMOS island its own well. Islands of different bodies are
+    # kept well apart.
     set islands {}
-    set cursor  [expr {$x + 0.8}]
-    set start   $cursor
+    set cursor  $x
+    set finish  $cursor
     set body    ""
-    foreach unit $units {
+    foreach unit [lreverse $units] {
         lassign [unit_device $unit] device count
         set unit_body [lindex [lindex $device 2] 3]
         if {$body ne "" && $unit_body ne $body} {
-            lappend islands [list $start [expr {$cursor - $device_gap}] $body]
-            set cursor [expr {$cursor + 4.0}]
-            set start  $cursor
+            lappend islands [list [expr {$cursor + $device_gap}] $finish $body]
+            set cursor [expr {$cursor - 4.0}]
+            set finish $cursor
         }
         set body $unit_body
         if {[string match "dummy:*" $unit]} {
-            set right [dummy_gate $unit $cursor $device_bottom]
+            set left [dummy_gate $unit $cursor $device_bottom]
         } else {
-            lassign [place_mos $channel $unit $cursor $device_bottom] right
+            lassign [place_mos $channel $unit $cursor $device_bottom] left
         }
-        set cursor [expr {$right + $device_gap}]
+        set cursor [expr {$left - $device_gap}]
     }
-    lappend islands [list $start [expr {$cursor - $device_gap}] $body]
-    set row_right $cursor
+    lappend islands [list [expr {$cursor + $device_gap}] $finish $body]
+    set row_right $x
 
     foreach island $islands {
         lassign $island left right body
@@ -785,12 +797,15 @@ tech unlock *
 
 # capacitors in one matched array, legs' capacitors in the middle column
 set cursor_y 0.0
-set cursor_y [capacitor_array capacitors 2.0 $cursor_y {
+# Every row ends at the same right edge, beside the spines.
+set row_edge 185.0
+
+set cursor_y [capacitor_array capacitors [expr {$row_edge - 124.0}] $cursor_y {
     {xfilter/xbiquad/xcxp xcin xfilter/xbiquad/xcoutp}
     {xfilter/xbiquad/xcxn xcr  xfilter/xbiquad/xcoutn}
 }]
 
-set cursor_y [resistor_row resistors 2.0 $cursor_y {xrb_active xrb_replica} 8]
+set cursor_y [resistor_row resistors [expr {$row_edge - 58.0}] $cursor_y {xrb_active xrb_replica} 8]
 
 # Detector pair as a cross-coupled quad, lower shifters and loads ABBA.
 # The upper shifters sit in wells at act and rep, so theirs are mirrored
@@ -851,14 +866,12 @@ foreach row [remaining_rows $placed 140.0] {
     incr index
 }
 
-set right_edge 0.0
 foreach row $explicit {
     lassign $row type channel row_units
-    lassign [mos_row $channel $type 3.0 $cursor_y $row_units] row_right cursor_y
-    set right_edge [expr {max($right_edge, $row_right)}]
+    lassign [mos_row $channel $type $row_edge $cursor_y $row_units] row_right cursor_y
 }
 
-finish [expr {max($right_edge, 112.0) + 4.0}]
+finish [expr {$row_edge + 3.0}]
 
 # ------------------------------------------------------------------------------
 # Output

@@ -2,7 +2,7 @@
 * core.spice          detector pair, gate network and filter
 * ==============================================================================
 
-.subckt core vdd vss rfin vg rep vref pbias outp outn
+.subckt core vdd vss rfin vg rep act vref pbias outp outn
 
 * ------------------------------------------------------------------------------
 * Detector legs

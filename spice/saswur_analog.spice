@@ -10,7 +10,7 @@
 
 Xbias        vdd vss en iref pbias vref                       bias
 Xota         vdd vss rep vref vg pbias                        ota
-Xcore        vdd vss rfin vg rep vref pbias outp outn         core
+Xcore        vdd vss rfin vg rep act vref pbias outp outn     core
 Xdac         vdd vss outp outn code4 code3 code2 code1 code0 pbias dac
 Xcomparator  vdd vss outp outn en wake pbias                  comparator
 
