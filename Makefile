@@ -46,7 +46,7 @@ build/spice/%.spice: xschem/%.sch $(XSCHEMRC)
 
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-layout: build/layout/core.gds
+layout: build/layout/core.gds build/layout/core_pex.spice
 
 # Magic reports a script error and still exits 0, so the GDS written on the
 # script's last line is the only sign that the drawing finished.
@@ -56,6 +56,12 @@ build/layout/core.gds: layout/core.tcl layout/finish_gds.py build/cells/core.spi
 	    magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/core.tcl < /dev/null > magic.log 2>&1
 	@test -f $@ || { grep -i error build/layout/magic.log | head; echo "core layout not written"; exit 1; }
 	python3 layout/finish_gds.py $@
+
+# Magic's extraction has one device a finger, which doubles the cost of
+# every time point, so its parallel fingers are merged for the simulations.
+build/layout/core_pex.spice: build/layout/core.gds build/cells/core.spice layout/merge_fingers.py
+	signoff extract signoff/core.toml core
+	python3 layout/merge_fingers.py build/extracted/core.spice $@
 
 doc/core_layout.png: build/layout/core.gds layout/picture.py
 	python3 layout/picture.py $< $@
