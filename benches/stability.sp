@@ -2,6 +2,14 @@
 * stability.sp        loop margins by double injection
 * ==============================================================================
 
+* The common-mode loops are probed in a second biquad with its control
+* lines open. The core cell is simulated from its extraction, which has no
+* biquad inside, so the filter's sources are included here.
+.include spice/filter.spice
+.include build/spice/gm.spice
+.include build/spice/gm_wide.spice
+.include build/spice/cmfb.spice
+
 * ------------------------------------------------------------------------------
 * Supply, reference and enable
 * ------------------------------------------------------------------------------
