@@ -181,3 +181,46 @@ at their first point. Once the set-up skipped it, the offset bench failed at
 29 of 30 mismatch samples, the filter bench at ss_cold and the comparator bench
 at tt and ss_cold. These benches turn gmin and source stepping back on for
 themselves.
+
+6 Drawn core
+============
+
+6.1 Filter cutoff 20% low after extraction
+------------------------------------------
+
+The first drawing gave every net one metal3 track in each row's channel,
+running to the spines at the far edge. Adjacent tracks of the two halves
+of a differential net coupled by up to 360 fF (act to rep) and 270 fF (xp to
+xn), which loads the differential signal twice over. The extracted filter
+cutoff at tt fell to about 50 kHz. The halves of each pair now sit two
+slots apart with the same neighbours, rows end at the spines, and the rows
+that touch act and rep follow one another. xp then carries about 190 fF of
+wiring, and the extracted cutoff is about 14% under the schematic's.
+
+6.2 Supply gain lost with unequal wiring
+----------------------------------------
+
+With act and rep routed as any other net, the supply bench read -26.7 dB
+at tt on the extraction. Giving both halves of every pair equal track
+lengths in each channel and neighbouring spines of equal length brought
+it to -34.2 dB on the first-cut circuit, and to -39.1 dB with the PMOS
+upper shifter, against -40.8 dB on the schematic.
+
+6.3 Extraction twice as slow to simulate
+----------------------------------------
+
+Magic extracts one transistor for each finger, so the core grew from 88
+devices to 215, and a 4 us carrier transient took 520 s against 243 s on
+the schematic. The parallel fingers are merged back into one device each
+(layout/merge_fingers.py) before the benches see the netlist, which brings
+the same run to 245 s. Row-end dummies are bare gates, so they add no
+device.
+
+6.4 Narrow fingers from the kit's generator
+-------------------------------------------
+
+With its own metal2 and a poly bar joining the gates, the generator's
+fingers of 0.15 and 0.25 um put metal1 and metal2 closer than the spacing
+rules. Gates are now contacted finger by finger with half-length contacts
+and joined on metal2, and drains and sources leave on metal1 above the
+device.
