@@ -79,6 +79,12 @@ print vref_v output_cm_v filter_na offset_mv
 * Small-signal response
 * ------------------------------------------------------------------------------
 
+* The comparator is held latched low, as it sits with RF off, by 10 mV
+* at the filter output. At zero input its operating point can stop on the
+* balanced, unstable branch, where its input loading moves the cutoff by
+* about 4%.
+alter vdiff dc = -5m
+
 * Q is taken from the gain at the -90 degree point, where a second-order
 * low-pass has exactly the DC gain times Q.
 ac dec 40 100 10meg
