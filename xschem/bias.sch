@@ -11,8 +11,8 @@ C {ipin.sym} -400 -260 0 0 {name=p3 lab=en}
 C {ipin.sym} -400 -240 0 0 {name=p4 lab=iref}
 C {opin.sym} -400 -220 0 0 {name=p5 lab=pbias}
 C {opin.sym} -400 -200 0 0 {name=p6 lab=vref}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 -20 0 0 {name=MRC l=10u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {cascode diode, copies the mirror drain voltage} 150 -30 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 -20 0 0 {name=MRC l=5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {cascode diode, small so enable kicks little charge onto iref} 150 -30 0 0 0.2 0.2 {}
 C {lab_pin.sym} 120 -50 0 0 {name=l1 lab=iref}
 C {lab_pin.sym} 80 -20 0 0 {name=l2 lab=iref}
 C {lab_pin.sym} 120 10 0 0 {name=l3 lab=reference}
@@ -31,15 +31,9 @@ C {sg13g2_pr/cap_cmim.sym} 400 100 0 0 {name=CF model=cap_cmim w=25.6e-6 l=25.6e
 T {1 pF} 450 90 0 0 0.2 0.2 {}
 C {lab_pin.sym} 400 70 0 0 {name=l11 lab=ngate}
 C {lab_pin.sym} 400 130 0 0 {name=l12 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 550 100 0 0 {name=MS l=10u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {sleep clamp, low W/L against leakage at ff_hot} 600 90 0 0 0.2 0.2 {}
-C {lab_pin.sym} 570 70 0 0 {name=l13 lab=ngate}
-C {lab_pin.sym} 530 100 0 0 {name=l14 lab=sleep}
-C {lab_pin.sym} 570 130 0 0 {name=l15 lab=vss}
-C {lab_pin.sym} 570 100 0 0 {name=l16 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 -20 0 0 {name=MNC l=10u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 -20 0 0 {name=MNC l=5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {cascode, subthreshold NMOS gains 20% from 0.2 to 1 V drain} 750 -30 0 0 0.2 0.2 {}
-C {lab_pin.sym} 720 -50 0 0 {name=l17 lab=pbias}
+C {lab_pin.sym} 720 -50 0 0 {name=l17 lab=mirror_drain}
 C {lab_pin.sym} 680 -20 0 0 {name=l18 lab=iref}
 C {lab_pin.sym} 720 10 0 0 {name=l19 lab=cascode}
 C {lab_pin.sym} 720 -20 0 0 {name=l20 lab=vss}
@@ -59,10 +53,10 @@ C {sg13g2_pr/cap_cmim.sym} 850 -100 0 0 {name=CB model=cap_cmim w=25.6e-6 l=25.6
 T {1 pF bypass, pbias follows vdd ripple} 900 -110 0 0 0.2 0.2 {}
 C {lab_pin.sym} 850 -130 0 0 {name=l29 lab=vdd}
 C {lab_pin.sym} 850 -70 0 0 {name=l30 lab=pbias}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -100 0 0 {name=MW l=10u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {sleep pull-up, long to keep its leakage out of pbias} 1050 -110 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -100 0 0 {name=MW l=4u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {sleep pull-up, narrow and long against leakage and gate current} 1050 -110 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1020 -130 0 0 {name=l31 lab=vdd}
-C {lab_pin.sym} 980 -100 0 0 {name=l32 lab=en}
+C {lab_pin.sym} 980 -100 0 0 {name=l32 lab=enable}
 C {lab_pin.sym} 1020 -70 0 0 {name=l33 lab=pbias}
 C {lab_pin.sym} 1020 -100 0 0 {name=l34 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1150 -100 0 0 {name=MV l=10u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -83,14 +77,76 @@ C {lab_pin.sym} 1170 130 0 0 {name=l43 lab=vrefshift}
 C {lab_pin.sym} 1130 160 0 0 {name=l44 lab=vrefshift}
 C {lab_pin.sym} 1170 190 0 0 {name=l45 lab=vss}
 C {lab_pin.sym} 1170 160 0 0 {name=l46 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1350 -100 0 0 {name=MIP l=2u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {en inverter, long against leakage} 1400 -110 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1350 -100 0 0 {name=MIP l=1u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {enable inverter, stacked NMOS against leakage at ff_hot} 1400 -110 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1370 -130 0 0 {name=l47 lab=vdd}
-C {lab_pin.sym} 1330 -100 0 0 {name=l48 lab=en}
+C {lab_pin.sym} 1330 -100 0 0 {name=l48 lab=enable}
 C {lab_pin.sym} 1370 -70 0 0 {name=l49 lab=sleep}
 C {lab_pin.sym} 1370 -100 0 0 {name=l50 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1350 40 0 0 {name=MIN l=4u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1350 40 0 0 {name=MIN l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1370 10 0 0 {name=l51 lab=sleep}
-C {lab_pin.sym} 1330 40 0 0 {name=l52 lab=en}
-C {lab_pin.sym} 1370 70 0 0 {name=l53 lab=vss}
+C {lab_pin.sym} 1330 40 0 0 {name=l52 lab=enable}
+C {lab_pin.sym} 1370 70 0 0 {name=l53 lab=sleep_stack}
 C {lab_pin.sym} 1370 40 0 0 {name=l54 lab=vss}
+T {filtered enable, mirror switch and start-up kick} 1600 -300 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1650 -200 0 0 {name=MEN l=10u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {en filter, a long transmission gate} 1700 -210 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1670 -230 0 0 {name=l151 lab=en}
+C {lab_pin.sym} 1630 -200 0 0 {name=l152 lab=vdd}
+C {lab_pin.sym} 1670 -170 0 0 {name=l153 lab=enable}
+C {lab_pin.sym} 1670 -200 0 0 {name=l154 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1650 -100 0 0 {name=MEP l=10u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1670 -130 0 0 {name=l155 lab=en}
+C {lab_pin.sym} 1630 -100 0 0 {name=l156 lab=vss}
+C {lab_pin.sym} 1670 -70 0 0 {name=l157 lab=enable}
+C {lab_pin.sym} 1670 -100 0 0 {name=l158 lab=vdd}
+C {sg13g2_pr/cap_cmim.sym} 1800 -150 0 0 {name=CE model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
+T {150 fF, about 100 ns against edges coupled onto en} 1850 -160 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1800 -180 0 0 {name=l103 lab=enable}
+C {lab_pin.sym} 1800 -120 0 0 {name=l104 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1650 40 0 0 {name=MIN2 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1670 10 0 0 {name=l105 lab=sleep_stack}
+C {lab_pin.sym} 1630 40 0 0 {name=l106 lab=enable}
+C {lab_pin.sym} 1670 70 0 0 {name=l107 lab=vss}
+C {lab_pin.sym} 1670 40 0 0 {name=l108 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1950 -100 0 0 {name=MSW l=2u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {mirror switch, opens the drain in sleep} 2000 -110 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1970 -130 0 0 {name=l109 lab=pbias}
+C {lab_pin.sym} 1930 -100 0 0 {name=l110 lab=sleep}
+C {lab_pin.sym} 1970 -70 0 0 {name=l111 lab=mirror_drain}
+C {lab_pin.sym} 1970 -100 0 0 {name=l112 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2250 -100 0 0 {name=MKA l=1u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {kick until sense rises} 2300 -110 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2270 -130 0 0 {name=l113 lab=pbias}
+C {lab_pin.sym} 2230 -100 0 0 {name=l114 lab=sense}
+C {lab_pin.sym} 2270 -70 0 0 {name=l115 lab=kick_mid}
+C {lab_pin.sym} 2270 -100 0 0 {name=l116 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2250 0 0 0 {name=MKB l=1u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {no kick in sleep} 2300 -10 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2270 -30 0 0 {name=l117 lab=kick_mid}
+C {lab_pin.sym} 2230 0 0 0 {name=l118 lab=sleep}
+C {lab_pin.sym} 2270 30 0 0 {name=l119 lab=kick_drain}
+C {lab_pin.sym} 2270 0 0 0 {name=l120 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2250 120 0 0 {name=MK l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {kick, about 20 units while pbias falls} 2300 110 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2270 90 0 0 {name=l121 lab=kick_drain}
+C {lab_pin.sym} 2230 120 0 0 {name=l122 lab=ngate}
+C {lab_pin.sym} 2270 150 0 0 {name=l123 lab=vss}
+C {lab_pin.sym} 2270 120 0 0 {name=l124 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2550 -100 0 0 {name=MSP l=10u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {pbias copy, one unit} 2600 -110 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2570 -130 0 0 {name=l125 lab=vdd}
+C {lab_pin.sym} 2530 -100 0 0 {name=l126 lab=pbias}
+C {lab_pin.sym} 2570 -70 0 0 {name=l127 lab=sense}
+C {lab_pin.sym} 2570 -100 0 0 {name=l128 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2550 40 0 0 {name=MSN1 l=20u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {half a unit, so the kick stops about 20 mV short of the level} 2600 30 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2570 10 0 0 {name=l129 lab=sense}
+C {lab_pin.sym} 2530 40 0 0 {name=l130 lab=ngate}
+C {lab_pin.sym} 2570 70 0 0 {name=l131 lab=sense_mid}
+C {lab_pin.sym} 2570 40 0 0 {name=l132 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2550 160 0 0 {name=MSN2 l=20u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2570 130 0 0 {name=l133 lab=sense_mid}
+C {lab_pin.sym} 2530 160 0 0 {name=l134 lab=ngate}
+C {lab_pin.sym} 2570 190 0 0 {name=l135 lab=vss}
+C {lab_pin.sym} 2570 160 0 0 {name=l136 lab=vss}
