@@ -11,8 +11,8 @@ C {ipin.sym} -400 -260 0 0 {name=p3 lab=en}
 C {ipin.sym} -400 -240 0 0 {name=p4 lab=iref}
 C {opin.sym} -400 -220 0 0 {name=p5 lab=pbias}
 C {opin.sym} -400 -200 0 0 {name=p6 lab=vref}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 -20 0 0 {name=MRC l=5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {cascode diode, small so enable kicks little charge onto iref} 150 -30 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 -20 0 0 {name=MRC l=10u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {cascode diode, copies the mirror drain voltage} 150 -30 0 0 0.2 0.2 {}
 C {lab_pin.sym} 120 -50 0 0 {name=l1 lab=iref}
 C {lab_pin.sym} 80 -20 0 0 {name=l2 lab=iref}
 C {lab_pin.sym} 120 10 0 0 {name=l3 lab=reference}
@@ -31,7 +31,7 @@ C {sg13g2_pr/cap_cmim.sym} 400 100 0 0 {name=CF model=cap_cmim w=25.6e-6 l=25.6e
 T {1 pF} 450 90 0 0 0.2 0.2 {}
 C {lab_pin.sym} 400 70 0 0 {name=l11 lab=ngate}
 C {lab_pin.sym} 400 130 0 0 {name=l12 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 -20 0 0 {name=MNC l=5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 -20 0 0 {name=MNC l=10u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {cascode, subthreshold NMOS gains 20% from 0.2 to 1 V drain} 750 -30 0 0 0.2 0.2 {}
 C {lab_pin.sym} 720 -50 0 0 {name=l17 lab=mirror_drain}
 C {lab_pin.sym} 680 -20 0 0 {name=l18 lab=iref}
@@ -150,3 +150,25 @@ C {lab_pin.sym} 2570 130 0 0 {name=l133 lab=sense_mid}
 C {lab_pin.sym} 2530 160 0 0 {name=l134 lab=ngate}
 C {lab_pin.sym} 2570 190 0 0 {name=l135 lab=vss}
 C {lab_pin.sym} 2570 160 0 0 {name=l136 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2850 -100 0 0 {name=MLP l=1u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {latch, the kick runs once an enable} 2900 -110 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2870 -130 0 0 {name=l201 lab=vdd}
+C {lab_pin.sym} 2830 -100 0 0 {name=l202 lab=sense}
+C {lab_pin.sym} 2870 -70 0 0 {name=l203 lab=sense_bar}
+C {lab_pin.sym} 2870 -100 0 0 {name=l204 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2850 40 0 0 {name=MLN l=1u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2870 10 0 0 {name=l205 lab=sense_bar}
+C {lab_pin.sym} 2830 40 0 0 {name=l206 lab=sense}
+C {lab_pin.sym} 2870 70 0 0 {name=l207 lab=vss}
+C {lab_pin.sym} 2870 40 0 0 {name=l208 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3150 -100 0 0 {name=MLE l=1u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {released in sleep, half a unit then resets sense} 3200 -110 0 0 0.2 0.2 {}
+C {lab_pin.sym} 3170 -130 0 0 {name=l209 lab=vdd}
+C {lab_pin.sym} 3130 -100 0 0 {name=l210 lab=sleep}
+C {lab_pin.sym} 3170 -70 0 0 {name=l211 lab=latch_mid}
+C {lab_pin.sym} 3170 -100 0 0 {name=l212 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3150 0 0 0 {name=ML l=1u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3170 -30 0 0 {name=l213 lab=latch_mid}
+C {lab_pin.sym} 3130 0 0 0 {name=l214 lab=sense_bar}
+C {lab_pin.sym} 3170 30 0 0 {name=l215 lab=sense}
+C {lab_pin.sym} 3170 0 0 0 {name=l216 lab=vdd}
