@@ -43,7 +43,7 @@ Rsplit_loss        rfin_s     0         {match_loss}
 
 Xsplit_bias        vdd_bias        0 en iref_s pbias_s vref_s                          bias
 Xsplit_ota         vdd_ota         0 rep_s vref_s vg_s pbias_ota                       ota
-Xsplit_core        vdd_core        0 rfin_s vg_s rep_s vref_s pbias_core outp_s outn_s core
+Xsplit_core        vdd_core        0 rfin_s vg_s rep_s act_s vref_s pbias_core outp_s outn_s core
 Xsplit_dac         vdd_dac         0 outp_s outn_s code4 code3 code2 code1 code0 pbias_dac dac
 Xsplit_comparator  vdd_comparator  0 outp_s outn_s en wake_s pbias_comparator          comparator
 
