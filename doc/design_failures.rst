@@ -147,9 +147,156 @@ The width ratio of the cross pair sets the hysteresis only when the diode
 loads sit above about 10 U_T. At 10 to 25 nA they sit at 6 to 8 U_T, so the off
 side of the cross pair leaves saturation first. The comparator bench reads
 5.1 mV at tt, 12.5 mV at ss_cold and 1.0 mV at ff_hot, and 8 of 30 mismatch
-samples at tt have less than 1 mV. This is still open. Setting the hysteresis
-by a current switched from wake into one side of the input stage would make it
-follow n U_T, and is a change of the plan that needs its own review.
+samples at tt have less than 1 mV. The comparator was rebuilt around a
+switched hysteresis current, and notes 3.6 to 3.14 record what failed on the
+way.
+
+3.6 Ripple at one phase only in the comparator bench
+----------------------------------------------------
+
+``alterparam phase = $&k * 62.5n / 8`` takes only the first token, so phases 1
+to 7 delayed the ripple by 1 to 7 s and ran without it. The edge count of the
+first cut was therefore shown at one ripple phase. The bench now computes the
+delay first and passes one number.
+
+3.7 Hysteresis current switched by the input stage
+--------------------------------------------------
+
+A PMOS steering pair driven by the input-stage nodes a and b gave 3.9, 5.8 and
+2.3 mV at tt, ss_cold and ff_hot. Those nodes move only about 4 n U_T before
+the stage flips, so the pair was partly switched at both thresholds. The
+current is now switched by the output-stage node o, which its own feedback
+snaps over before the Schmitt trigger moves.
+
+3.8 Slow release with a latching input stage
+--------------------------------------------
+
+With a cross pair as wide as the diode or wider, the off-side node has to climb
+out of triode before the latch folds. On the comparator bench the first cut
+released wake 0.93 us after the DC release on an 8 mV/us ramp and 1.20 us on
+4 mV/us (schematic, tt, run base3_tt). The cross pair is now about half the
+diode, so the input stage never latches and stays fast, and the output stage
+compares copies of the two diode currents.
+
+3.9 Gate current of an NMOS switch at ff_hot
+--------------------------------------------
+
+An NMOS switch gated by o drew 2.6 nA of gate current into b at ff_hot
+(0.6 um2 of thin oxide at 1.2 V), over half the switched current, and the
+hysteresis fell to 2.5 mV. The switch is a PMOS that steers into a, 2 um long
+so that its off-state leakage stays small at 70 C.
+
+3.10 Narrow cross pair latched under mismatch
+---------------------------------------------
+
+Cross devices 0.15 um wide at a nominal width ratio of 0.6 gave hysteresis up
+to 26 mV in the 30-sample offset run, because mismatch took the real ratio
+above 1 in some samples. The ratio is now 0.54, set by length, and every load
+device is 0.6 um2 or larger.
+
+3.11 Schmitt trigger inside the hysteresis loop
+-----------------------------------------------
+
+With the current switched by the Schmitt trigger output, gmin and source
+stepping failed on most operating points of the offset bench and 3 of 30
+samples did not converge. Switching from o keeps the Schmitt trigger out of
+the loop.
+
+3.12 Gate area on pgate and the transient operating point
+---------------------------------------------------------
+
+Long unit-width sources for the 4 nA and 1 nA currents put about 300 um2 of
+PMOS gate on pgate. Where Newton failed, the transient operating point of the
+offset bench then stopped with 'timestep too small' at iref in 1 to 3 of 30
+samples, near the trim code where the comparator sits inside its hysteresis.
+Sources 0.45 to 0.9 um wide cut that gate to about 25 um2, and stepping
+failures over the 30 samples fell from 82 to 42. Convergence there still
+hangs on small changes: with the switched source 12.5 um long instead of
+11.5 um, 2 of 30 samples stopped at iref in a DC sweep point. The offset bench
+has none of the tolerances of note 3.14.
+
+3.13 Operating point after reset
+--------------------------------
+
+reset restores the sign-off set-up's optran, which skips gmin and source
+stepping, and every transient of the comparator bench at ff_hot then failed its
+operating point. The bench repeats optran after each reset.
+
+3.14 'Timestep too small' at the edges of wake
+----------------------------------------------
+
+With the default tolerances two comparator runs stopped at the bias nodes iref
+and pbias when wake switched. The comparator bench runs with trtol=1 and
+abstol=1e-14.
+
+3.15 Figures of the rebuilt comparator
+--------------------------------------
+
+The table below holds the comparator bench at each corner with the inputs at
+vref (schematic, runs final_tt, final_ss_cold and final_ff_hot). The first cut
+on the same bench released in 0.93 us at tt and 0.75 us at ff_hot. Delays are
+the worst of the 8 ripple phases, and currents are held 10 mV past each
+threshold.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - hysteresis_mv
+     - 5.1
+     - 4.2
+     - 5.1
+   * - release_delay_us, 8 mV/us
+     - 0.342
+     - 0.355
+     - 0.334
+   * - release_delay_slow_us, 4 mV/us
+     - 0.419
+     - 0.444
+     - 0.394
+   * - edges_per_crossing
+     - 1
+     - 1
+     - 1
+   * - current_low_na
+     - 62.6
+     - 60.2
+     - 87.5
+   * - current_high_na
+     - 116.3
+     - 110.7
+     - 121.9
+   * - current_idle_na
+     - 73.5
+     - 78.4
+     - 97.6
+   * - current_sleep_na
+     - 0.16
+     - -0.05
+     - 5.2
+
+At tt the comparator draws 89.5 nA over a bit with wake high half the time,
+16 nA more than the first cut on the same bench (54.9 and 92.1 nA). It draws
+more in the RF-off state, though, because the output stage conducts until the
+input is well past the release: current_idle_na, 4 mV under the release, is
+18.6 nA over the first cut's wake-low current at tt. In sleep at ff_hot it
+leaks 5.2 nA against 1.9 nA for the first cut (run first_ff_hot).
+
+With the common mode moved from vref by cm_shift the figures hold from 0.15 to
+0.50 V at tt (runs final_tt_cm015, final_tt_cm050), at 0.15 and 0.62 V at
+ss_cold, whose vref is already 0.52 V (final_ss_cold_cm015,
+final_ss_cold_cm062), and at 0.50 V at ff_hot, whose vref is 0.15 V
+(final_ff_hot_cm050). Hysteresis moved by at most 0.1 mV and the release
+delay by at most 0.01 us.
+
+Over the 30 mismatch samples of the offset bench at tt (run offset30_N2) the
+hysteresis runs from 4.35 to 7.63 mV and the trimmed offset from -0.68 to
+0.62 mV. The small loads raise the comparator's share of the offset: the
+untrimmed offset spreads from -16.8 to 18.9 mV, trim codes 4 to 28, against
+-14.8 to 15.7 mV and codes 6 to 26 on the first cut.
 
 4 Benches
 =========
