@@ -95,7 +95,23 @@ unresolved. Removing the flip-flop, the DAC or the comparator changed the
 point count by under 1%. Fewer devices cut the cost in proportion, and the
 detector legs, the comparator and the DAC were made leaner for that reason.
 
-3 Open
+3 Drawn core
+============
+
+A carrier transient of 8 us with 4 us of carrier took 243 s of analysis
+time with the core as schematic and 520 s with Magic's extraction, at the
+same 111,000 time points, because the extraction holds one transistor a
+finger (215 against 88). With the parallel fingers merged it took 245 s.
+These are ngspice's analysis times of single runs on a shared machine.
+The wake load is now the MCU flip-flop's D input stage alone, three
+devices in place of 34.
+
+The comparator bench took 200 s of CPU time at tt, 202 s at ss_cold and
+162 s at ff_hot (from /usr/bin/time on signoff sim), and the offset bench
+301 s for its 30 samples. The CPU time of the other benches on the
+repaired design was not recorded in this revision.
+
+4 Open
 ======
 
 The whole run is over its 30 minute aim. The four decode runs set it, and

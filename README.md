@@ -58,65 +58,43 @@ two-code margin.
 
 ## 3 Results
 
-Every figure below comes from the schematic netlists with estimated wire
-loads, in one whole run of `signoff run signoff/saswur.toml` (the CI job), at
-the corners tt, ss_cold and ff_hot. The core is not drawn yet, so no figure is
-from an extracted layout, and the real-number model does not exist yet. The
-first table holds the specification's rows.
+The core (both detector legs, the gate network and the filter) is drawn by
+layout/core.tcl from the kit's Magic generators. Its configuration
+signoff/core.toml checks DRC, LVS and extraction and holds the filter
+cutoff on the core alone. Every receiver bench that instantiates the core
+simulates its extraction, with parallel fingers merged by
+layout/merge_fingers.py. The other blocks are simulated from their
+schematics.
 
-| Row | Bench figure | tt | ss_cold | ff_hot | Limit | Status |
-|---|---|---|---|---|---|---|
-| function_typical | decode.bit_errors, 40 mV | 0 | | | 0 | met |
-| decode_40mv | decode.bit_errors, 40 mV | 0 | 1 | 0 | 0 | missed at ss_cold |
-| quiet_rf_off | quiet.transitions | 0 | 0 | 0 | 0 | met |
-| supply_gain | supply.gain_db | -36.8 | -37.1 | -50.3 | -36 dB | met |
-| cutoff | filter.cutoff_khz | 80.3 | 75.6 | 78.8 | 49 to 91 kHz | met |
-| offset_trimmed | offset.trimmed_mv, 30 samples | -0.58 to 1.02 | | | 1.5 mV | met |
-| power | power.total_uw | 0.54 | | | 0.7 uW | met, analog only |
-| bias_loop_margin | stability.bias_pm_deg | 74.6 | 75.1 | 84.9 | 45 deg | met |
-| cm_loop_margin | stability.cm_pm_deg | 69.1 | 70.0 | 71.6 | 45 deg | met |
-| startup | startup.quiet_us | | 190.6 | | 200 us | met |
-| model_step | model.step_error_pct | | | | 15% | no model yet |
-| decode_25mv | decode.bit_errors, 25 mV | 1 | | | 0 | stretch, missed |
-| supply_gain_stretch | supply.gain_db | -36.8 | -37.1 | -50.3 | -46 dB | stretch, missed at tt and ss_cold |
-| offset_untrimmed | offset.untrimmed_mv, 30 samples | -14.8 to 15.7 | | | printed | stretch |
+The figures below come from single-bench `signoff sim` runs made while the
+blocks were repaired. The source column says whether the core was
+extracted or schematic.
 
-The offset, cutoff and comparator figures come from `signoff sim` runs of the
-offset (30 samples), filter and comparator benches, made after those benches
-got gmin stepping back for their DC sweeps. In the whole run they had failed
-to converge. Over the
-30 samples the trim code runs from 6 to 26 and the comparator hysteresis from
-0.2 to 20.1 mV.
+| Row | Bench figure | Corner | Value | Limit | Source |
+|---|---|---|---|---|---|
+| cutoff (core alone) | core_filter.cutoff_khz | tt, ss_cold, ff_hot | 67.4, 66.3, 66.6 kHz | 49 to 91 kHz | extracted |
+| cutoff (core alone) | core_filter.cutoff_khz | tt, ss_cold, ff_hot | 77.0, 75.5, 71.6 kHz | 49 to 91 kHz | schematic |
+| supply_gain | supply.gain_db | ss_cold | -36.6 dB | -36 dB | extracted |
+| power | power.total_uw | tt | 0.587 uW | 0.7 uW | extracted, analog only |
+| startup | startup.quiet_us | ss_cold | 68.8 us | 200 us | extracted |
+| comparator_edges | comparator.edges_per_crossing | tt | 1 | 1 | schematic |
 
-The second table holds the project's own rows and printed figures from the
-same run.
+The comparator, rebuilt around a hysteresis current switched from its
+output stage, was measured on its own bench. Its figures are listed below.
 
-| Figure | tt | ss_cold | ff_hot | Note |
-|---|---|---|---|---|
-| decode.mcu_errors | 0 | 0 | 0 | samples 8.5 us after the first rise of wake, row decode_mcu_sampling |
-| decode.release_mv | -0.71 | 0.20 | 1.08 | filter output at the fall of wake over its RF-off level, row release_margin (min 0) missed at tt |
-| decode.rise_us | 2.20 | 2.72 | 2.34 | bit edge to the rise of wake |
-| decode.fall_us | 9.42 | 9.91 | 7.80 | end of the carrier to the fall of wake, sampled at 9.5 us |
-| decode.stair_code | 18 | 21 | 18 | lowest quiet code of the staircase, the code applied is two higher |
-| detector.vd0_ut | 1.65 | 1.66 | 1.13 | replica drain over U_T |
-| detector.step40_mv | 43.9 | 43.0 | 22.9 | act step for 40 mV at the gate |
-| detector.step25_mv | 21.7 | 21.3 | 10.1 | act step for 25 mV at the gate |
-| filter.q | 0.79 | 0.78 | 0.75 | from the gain at -90 degrees |
-| filter.gain_db | 5.80 | 5.82 | 3.76 | DC gain, low at ff_hot with the DAC at midscale |
-| comparator.hysteresis_mv | 5.1 | 12.5 | 1.0 | comparator bench, no mismatch |
-| comparator.delay_us | 0.67 | 0.67 | 0.59 | crossing to wake edge on a 20 mV/us ramp |
-| comparator.edges_per_crossing | 1 | 1 | 1 | 16 slow crossings with ripple at 8 phases, row comparator_edges |
-| startup.ready_us | | 190.6 | | enable to the filter output within 1.5 mV of its level 200 us after enable |
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| comparator.hysteresis_mv | 5.1 | 4.2 | 5.1 |
+| comparator.release_delay_us (8 mV/us) | 0.342 | 0.355 | 0.334 |
+| comparator.release_delay_slow_us (4 mV/us) | 0.419 | 0.444 | 0.394 |
 
-The decode run at tt is shown below: the RF envelope, the filter's
-differential output and wake. wake is high from the code 0 preset, falls once
-the staircase code is applied, and follows the 0110 burst. The plot was
-written by benches/plot.py, as `make demo` does, from that run's waveforms.
-
-![decode at tt](doc/decode_tt.png)
-
-The staircase runs without supply ripple, and every figure window has the
-ripple on. The CPU time of each bench is in doc/run_times.rst.
+Over the 30 mismatch samples at tt (offset bench, filter and comparator as
+schematic) the hysteresis runs from 4.35 to 7.63 mV and the trimmed offset
+from -0.68 to +0.62 mV. The decode and quiet rows on the repaired and
+drawn receiver come from the CI run only, and the open items in
+signoff/pending say which of them are not met yet. The first cut's results
+are in the history of this file. The CPU time of each bench is in
+doc/run_times.rst.
 
 ## 4 Use
 
@@ -132,9 +110,9 @@ make demo
 make test
 ```
 
-The whole sign-off took 66 minutes on 8 cores. Both need ngspice, xschem, the IHP SG13G2 kit under $PDK_ROOT (default
-/opt/pdk) and Python 3 with NumPy, pytest and Matplotlib. .ci/run installs
-the Python packages and calls `make test`.
+Both need ngspice, xschem, Magic, the IHP SG13G2 kit under $PDK_ROOT (default
+/opt/pdk) and Python 3 with NumPy, pytest, Matplotlib and KLayout's module.
+.ci/run installs the Python packages and calls `make test`.
 
 ## 5 Sign-off
 
@@ -157,6 +135,7 @@ The repository is laid out as follows.
 | xschem | leaf schematics and symbols, with an xschemrc |
 | spice | core.spice, filter.spice and the analog top with its wire loads |
 | benches | ngspice decks, the shared bench conditions and the waveform measurements |
-| signoff | limits, configuration and the open items |
+| layout | Magic script of the core, GDS finishing, finger merging, layout picture |
+| signoff | limits, configurations and the open items |
 | tests | measurement tests and their cases |
 | doc | design review, design failure notes and run times |
