@@ -270,8 +270,8 @@ proc unit_device {unit} {
     return [list [dict get $devices $path] $count]
 }
 
-# Place a MOS unit with its lower-left corner at x and its diffusion bottom
-# near y, and rise its terminals into the channel. Returns its right edge.
+# Place a MOS unit with its right edge at x and its diffusion bottom near
+# y, and rise its terminals into the channel. Returns its left edge.
 proc place_mos {channel unit x y} {
     global instance_count
     lassign [unit_device $unit] device count
