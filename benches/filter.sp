@@ -1,101 +1,87 @@
 * ==============================================================================
-* filter.sp           gm-C biquad response, range and transresistance
+* filter.sp           filter response of the drawn core
 * ==============================================================================
 
-* The filter's leaf cells travel inside the core cell, which this bench
-* does not instantiate, so they are included here.
-.include spice/filter.spice
-.include build/spice/gm.spice
-.include build/spice/gm_wide.spice
-.include build/spice/cmfb.spice
-
 * ------------------------------------------------------------------------------
-* Supply, reference and bias
+* Supply, reference and enable
 * ------------------------------------------------------------------------------
 
-Vdd      vdd         0      {vdd}
-Vss      vss         0      0
-Vsense   vdd         vdd_f  0
-
-Ven      en          vss    {vdd}
-Iref     vdd         iref   10n
-Rref     vdd         iref   1g
-Cref     iref        vss    1p
-Xbias    vdd vss en iref pbias vref bias
+Vdd          vdd        0         {vdd}
+Venable      en         0         {vdd}
+Ireference   vdd        iref      10n
+Rreference   vdd        iref      1G
+Creference   iref       0         1p
 
 * ------------------------------------------------------------------------------
-* Differential input at the rectifier level, which tracks vref
+* Core with its bias loop and loads
 * ------------------------------------------------------------------------------
 
-Ecm      cm          vss    vref vss 1
-Vdiff    diff        vss    dc 0 ac 1
-Einp     inp_src     cm     diff vss  0.5
-Einn     inn_src     cm     diff vss -0.5
-* rectifier output resistance
-Rinp     inp_src     inp    1.5meg
-Rinn     inn_src     inn    1.5meg
+Xbias        vdd 0 en iref pbias vref                        bias
+Xota         vdd 0 rep vref vg pbias                         ota
+Xcore        vdd 0 rfin vg rep act vref pbias outp outn      core
+Vcode_high   code_high  0         {vdd}
+Xdac         vdd 0 outp outn code_high 0 0 0 0 pbias         dac
+Vcomparator  encmp      0         {vdd}
+Xcomparator  vdd 0 outp outn encmp wake pbias                comparator
+
+* board match at baseband
+Rboard       rfin       0         50
 
 * ------------------------------------------------------------------------------
-* Device under test
+* Differential test current at the filter inputs
 * ------------------------------------------------------------------------------
 
-Xfilter  vdd_f vss inp inn outp outn vref pbias filter
+* A differential current into act and rep leaves their operating point to
+* the legs and the bias loop. Every figure is taken against the voltage it
+* makes from act to rep, the filter's positive input, so it is the filter's
+* own, with the drawn wiring on its nodes, whatever the legs' impedance.
+Vdrive       drive      0         dc 0 ac 1
+Gact         0          act       drive 0  1n
+Grep         rep        0         drive 0  1n
 
-* ------------------------------------------------------------------------------
-* Comparator
-* ------------------------------------------------------------------------------
+* test current sunk from outp for the transresistance
+Itest        outp       0         dc 0 ac 0
 
-Vencmp   encmp       vss    {vdd}
-Xcomp    vdd vss outp outn encmp wake pbias comparator
-
-* ------------------------------------------------------------------------------
-* DAC at code 16
-* ------------------------------------------------------------------------------
-
-Vcode_high code_high vss   {vdd}
-Xdac     vdd vss outp outn code_high vss vss vss vss pbias dac
-
-* Test current sunk from outp for the transresistance
-Itest    outp        vss    dc 0 ac 0
+* Gear integration, because the transient that settles the operating point
+* stops with a time step too small at ss_cold under the trapezoidal rule.
+.option method=gear reltol=1e-4
 
 .control
-* The DC sweeps need gmin and source stepping back, which the sign-off set-up
-* skips in favour of a long transient operating point.
+* Gmin and source stepping come back ahead of the sign-off set-up's long
+* transient operating point, which stops with a time step too small at the
+* bias's reference node at ss_cold with the extracted core.
 optran 0 1 1 1u 1m 0
-
 
 * ------------------------------------------------------------------------------
 * Operating point
 * ------------------------------------------------------------------------------
 
+* The comparator is held latched low, as it sits with RF off, by about
+* 10 mV at the filter output. At zero input its operating point can stop on
+* the balanced, unstable branch, where its input loading moves the cutoff.
+alter vdrive dc = 0.5
 op
+let input_mv  = (v(rep) - v(act)) * 1e3
+let output_mv = (v(outp) - v(outn)) * 1e3
 let output_cm_v = (v(outp) + v(outn)) / 2
-let filter_na   = i(vsense) * 1e9
-let offset_mv   = (v(outp) - v(outn)) * 1e3
-let vref_v      = v(vref)
-print vref_v output_cm_v filter_na offset_mv
+print input_mv output_mv output_cm_v
 
 * ------------------------------------------------------------------------------
 * Small-signal response
 * ------------------------------------------------------------------------------
 
-* The comparator is held latched low, as it sits with RF off, by 10 mV
-* at the filter output. At zero input its operating point can stop on the
-* balanced, unstable branch, where its input loading moves the cutoff by
-* about 4%.
-alter vdiff dc = -5m
-
 * Q is taken from the gain at the -90 degree point, where a second-order
 * low-pass has exactly the DC gain times Q.
 ac dec 40 100 10meg
-let hmag  = mag(v(outp) - v(outn))
+let response = (v(outp) - v(outn)) / (v(rep) - v(act))
+let hmag  = mag(response)
 let hnorm = hmag / hmag[0]
-let hph   = cph(v(outp) - v(outn)) * 180 / pi
+let hph   = cph(response) * 180 / pi
 meas ac f3db when hnorm=0.70711 fall=1
 meas ac f90  when hph=-90 fall=1
 meas ac h90  find hnorm at=f90
-let gain_db    = db(hmag[0])
 let cutoff_khz = f3db / 1e3
+let gain_db    = db(hmag[0])
 let q          = h90
 print cutoff_khz gain_db q
 
@@ -106,7 +92,7 @@ print cutoff_khz gain_db q
 * A current sunk from outp alone lowers v(outp)-v(outn) by the figure
 * below, so moving one DAC unit from outn to outp steps it by twice that.
 * It is taken as a 10 Hz response, so the comparator never changes state.
-alter vdiff ac = 0
+alter vdrive ac = 0
 alter itest ac = 1
 ac lin 1 10 10
 let transresistance_mohm = mag(v(outp) - v(outn)) / 1e6
@@ -116,19 +102,35 @@ print transresistance_mohm
 * DC transfer and compression at 40 mV out
 * ------------------------------------------------------------------------------
 
-* The comparator is disabled for the sweep, because its latch makes the
+* The comparator is disabled for these points, because its latch makes the
 * DC solution fragile where the output crosses its trip point. Its input
-* gates draw picoamperes either way.
-alter vencmp dc = 0
-dc vdiff -2m 40m 0.25m
-let vod = v(outp) - v(outn)
-let vin = v(diff)
-meas dc vo_lo find vod at=-1m
-meas dc vo_hi find vod at=1m
-meas dc vin40 find vin when vod=0.04 rise=1
-let gain_small      = (vo_hi - vo_lo) / 2m
-let compression_pct = 100 * (1 - 0.04 / (gain_small * vin40))
-print compression_pct
+* gates draw picoamperes either way. Each point is its own transient
+* operating point, since a DC sweep starts from Newton, which fails here.
+alter vcomparator dc = 0
+setplot const
+let drives  = vector(5)
+let inputs  = vector(5)
+let outputs = vector(5)
+let drives[0] = -0.1
+let drives[1] = 0.1
+let point = 0
+while point < 5
+  if point > 1
+    let slope = (outputs[point - 1] - outputs[point - 2]) / (drives[point - 1] - drives[point - 2])
+    let const.drives[point] = drives[point - 1] + (0.04 - outputs[point - 1]) / slope
+  end
+  let drive_now = drives[point]
+  alter vdrive dc = $&drive_now
+  op
+  let const.inputs[point]  = v(rep) - v(act)
+  let const.outputs[point] = v(outp) - v(outn)
+  let const.point = point + 1
+end
+setplot const
+let gain_small      = (outputs[1] - outputs[0]) / (inputs[1] - inputs[0])
+let compression_pct = 100 * (1 - outputs[4] / (gain_small * inputs[4]))
+let output40_mv     = outputs[4] * 1e3
+print gain_small output40_mv compression_pct
 .endc
 
 .end
