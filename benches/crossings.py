@@ -2,7 +2,6 @@
 # crossings.py        table of the crossing runs for doc/
 # ==============================================================================
 
-import csv
 import datetime
 import os
 import sys
@@ -14,42 +13,63 @@ CORNERS = {
     "ff_hot_wcs":  "ff, 1.32 V, 70 C, passives wcs",
 }
 
+HEADER = [
+    ".. ==============================================================================",
+    ".. crossings.rst      receiver benches at the crossings, generated",
+    ".. ==============================================================================",
+]
 
-def read_values(folder):
-    path = os.path.join(folder, "spec", "values.csv")
+
+# ------------------------------------------------------------------------------
+# signoff's own table of a run folder
+# ------------------------------------------------------------------------------
+
+def read_table(folder):
+    path = os.path.join(folder, "spec", "table.md")
     if not os.path.isfile(path):
         sys.exit(f"crossings: no {path}, so that run did not finish")
     with open(path) as handle:
-        rows = list(csv.DictReader(handle))
-    if not rows:
-        sys.exit(f"crossings: {path} holds no figure")
-    return rows
+        lines = [line.strip() for line in handle if line.strip().startswith("|")]
+    if len(lines) < 3:
+        sys.exit(f"crossings: {path} holds no row")
+    rows = [[cell.strip() for cell in line.strip("|").split("|")] for line in lines]
+    width = len(rows[0])
+    for row in rows:
+        if len(row) != width:
+            sys.exit(f"crossings: {path} has a row of {len(row)} cells, not {width}")
+    return rows[0], rows[2:]
 
+
+def list_table(head, rows):
+    lines = [".. list-table::", "   :header-rows: 1", ""]
+    for row in [head] + rows:
+        lines.append(f"   * - {row[0] or ' '}")
+        lines += [f"     - {cell or ' '}" for cell in row[1:]]
+    return lines
+
+
+# ------------------------------------------------------------------------------
+# Document
+# ------------------------------------------------------------------------------
 
 def main():
+    if len(sys.argv) < 3:
+        sys.exit("usage: crossings.py RUN_FOLDER... TARGET")
     folders, target = sys.argv[1:-1], sys.argv[-1]
-    rows = [row for folder in folders for row in read_values(folder)]
-    lines = [
-        ".. ==============================================================================",
-        ".. crossings.rst      receiver benches at the crossings, generated",
-        ".. ==============================================================================",
-        "",
-        "===================",
-        "saswur crossing runs",
-        "===================",
-        "",
-        f"Written by benches/crossings.py from `make crossings`, run on {datetime.date.today()}.",
-        "Every figure is from signoff sim on the drawn core's extraction with the other",
-        "blocks as schematic. The corners are listed below.",
-        "",
-    ]
+    tables = [(folder, *read_table(folder)) for folder in folders]
+
+    title = "saswur crossing runs"
+    lines = HEADER + ["", "=" * len(title), title, "=" * len(title), "",
+                      "1 Corners", "=========", "",
+                      f"The runs were made by `make crossings` on {datetime.date.today()}.",
+                      "Every figure is from signoff sim on the drawn core's extraction with the",
+                      "other blocks as schematic. The corners are the following.", ""]
     lines += [f"- {name}: {text}" for name, text in CORNERS.items()]
-    lines += ["", "The figures of the runs follow, failures too.", "",
-              ".. list-table::", "   :header-rows: 1", "",
-              "   * - Row", "     - Corner", "     - Value", "     - Unit", "     - Netlist"]
-    for row in rows:
-        lines += [f"   * - {row['row']}", f"     - {row['where']}", f"     - {row['value']}",
-                  f"     - {row['unit']}", f"     - {row['netlist']}"]
+    for number, (folder, head, rows) in enumerate(tables, start=2):
+        heading = f"{number} Runs in {folder}"
+        lines += ["", heading, "=" * len(heading), "",
+                  "The table is signoff's own, failures included.", ""]
+        lines += list_table(head, rows)
     with open(target, "w") as handle:
         handle.write("\n".join(lines) + "\n")
 

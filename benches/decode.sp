@@ -6,6 +6,9 @@
 .include benches/receiver.inc
 .include benches/staircase.inc
 
+* kept vectors only, since every node of 0.7 M points fills 4 GB
+.save v(wake) v(xdut.outp) v(xdut.outn) v(envelope) v(xdut.xcore.gate_active)
+
 .control
 ac lin 1 915meg 915meg
 let match_gain = mag(v(xdut.xcore.gate_active))
@@ -21,5 +24,8 @@ tran 20n 75u
 
 let difference = v(xdut.outp) - v(xdut.outn)
 wrdata decode.dat v(wake) difference v(envelope)
+
+* CPU time of this run
+shell python3 $ROOT/benches/cpu_time.py
 .endc
 .end

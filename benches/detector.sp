@@ -105,6 +105,9 @@ let gate_peak = gate_pp / 2 * 1e3
 echo "step25_mv = $&step25_mv"
 echo "step40_mv = $&step40_mv"
 echo "gate_peak_mv = $&gate_peak"
+
+* CPU time of this run
+shell python3 $ROOT/benches/cpu_time.py
 .endc
 
 .end

@@ -131,6 +131,9 @@ let gain_small      = (outputs[1] - outputs[0]) / (inputs[1] - inputs[0])
 let compression_pct = 100 * (1 - outputs[4] / (gain_small * inputs[4]))
 let output40_mv     = outputs[4] * 1e3
 print gain_small output40_mv compression_pct
+
+* CPU time of this run
+shell python3 $ROOT/benches/cpu_time.py
 .endc
 
 .end

@@ -131,6 +131,9 @@ end
 echo "cm_pm_deg = $&cm_pm_deg"
 echo "bias_pm_deg = $margin3"
 echo "bias_crossing_khz = $crossing3"
+
+* CPU time of this run
+shell python3 $ROOT/benches/cpu_time.py
 .endc
 
 .end

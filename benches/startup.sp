@@ -6,6 +6,10 @@
 .include benches/receiver.inc
 .include benches/staircase.inc
 
+* kept vectors only
+.save v(wake) v(xdut.outp) v(xdut.outn) v(en) v(envelope) v(vdd) v(iref)
+.save v(xdut.xbias.ngate) v(xdut.pbias) v(xdut.vg) v(xdut.xcore.gate_active) i(vsupply)
+
 * With burst = 1 a 40 mV burst of 01100 starts 200 us after enable. It
 * doubles the cost of the run, so CI runs the start-up alone.
 .param burst = 0
@@ -121,5 +125,8 @@ if pulse_level > 0
     echo "pulse_quiet_us = $&pulse_quiet_us"
   end
 end
+
+* CPU time of this run
+shell python3 $ROOT/benches/cpu_time.py
 .endc
 .end

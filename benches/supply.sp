@@ -6,6 +6,9 @@
 .include benches/receiver.inc
 .include benches/staircase.inc
 
+* kept vectors only
+.save v(wake) v(xdut.outp) v(xdut.outn)
+
 .control
 ac dec 20 1k 10meg
 let difference = v(xdut.outp) - v(xdut.outn)
