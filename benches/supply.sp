@@ -7,6 +7,11 @@
 .include benches/staircase.inc
 
 .control
+
+* The operating point after the staircase's reset failed on the
+* schematic at ss_cold without gmin and source stepping, so both are on.
+optran 0 1 1 1u 1m 0
+
 ac dec 20 1k 10meg
 let difference = v(xdut.outp) - v(xdut.outn)
 meas ac supply_gain find vdb(difference) at=100k

@@ -194,6 +194,9 @@ proc partner {net} {
 # Both halves of a differential net get tracks in one channel, each with an
 # empty slot on either side, so they see alike neighbours and little of
 # each other: coupling between the halves loads the differential signal.
+# The half whose name sorts first always takes the lower slot. Left to the
+# order in which a row reached them, act took the lower slot in some
+# channels and rep in others, and act carried 5.7 fF more to vdd.
 set slots [dict create]
 
 proc track_y {channel net} {
@@ -206,8 +209,9 @@ proc track_y {channel net} {
         set base  [dict get $channel_base $channel]
         set other [partner $net]
         if {$other ne "" && ![dict exists $tracks $channel $other]} {
-            dict set tracks $channel $net   [list [expr {$base + ($next + 1.5) * $track_pitch}] 1e9 -1e9]
-            dict set tracks $channel $other [list [expr {$base + ($next + 3.5) * $track_pitch}] 1e9 -1e9]
+            lassign [lsort [list $net $other]] lower upper
+            dict set tracks $channel $lower [list [expr {$base + ($next + 1.5) * $track_pitch}] 1e9 -1e9]
+            dict set tracks $channel $upper [list [expr {$base + ($next + 3.5) * $track_pitch}] 1e9 -1e9]
             dict set slots $channel [expr {$next + 5}]
         } else {
             dict set tracks $channel $net [list [expr {$base + ($next + 0.5) * $track_pitch}] 1e9 -1e9]
@@ -515,21 +519,53 @@ proc finish {spine_left} {
     }
 
     # Only a net that leaves its channel, or is a port, gets a spine.
-    set spine_x [dict create]
-    set index 0
+    set singles {}
+    set pairs   {}
     foreach net [lsort [dict keys $channels]] {
-        if {[dict exists $spine_x $net]} continue
+        if {[llength [dict get $channels $net]] < 2 && $net ni $ports} continue
         set other [partner $net]
-        if {[llength [dict get $channels $net]] > 1 || $net in $ports} {
-            if {$other ne "" && [dict exists $channels $other]} {
-                dict set spine_x $net   [expr {$spine_left + ($index + 1) * $spine_pitch}]
-                dict set spine_x $other [expr {$spine_left + ($index + 3) * $spine_pitch}]
-                incr index 5
-            } else {
-                dict set spine_x $net [expr {$spine_left + $index * $spine_pitch}]
-                incr index
-            }
+        if {$other eq "" || ![dict exists $channels $other]} {
+            lappend singles $net
+        } else {
+            set pair [lsort [list $net $other]]
+            if {$pair ni $pairs} { lappend pairs $pair }
         }
+    }
+
+    # Each pair's spines sit two pitches apart with three pitches to either
+    # neighbour, and the single nets follow all pairs. With the spines in
+    # name order, outp ran beside the pbias spine and took 12 fF from it
+    # against 0.3 fF on outn. rfin and vss, quiet at baseband, flank the
+    # pairs. The pairs with the most wiring come first, nearest the rows.
+    set first {{act rep} {outn outp} {xfilter/xbiquad/xn xfilter/xbiquad/xp} {gate_active gate_replica}}
+    set ordered {}
+    foreach pair [concat $first $pairs] {
+        if {$pair in $pairs && $pair ni $ordered} { lappend ordered $pair }
+    }
+
+    set spine_x [dict create]
+    dict set spine_x rfin $spine_left
+    set index 3
+    foreach pair $ordered {
+        dict set spine_x [lindex $pair 0] [expr {$spine_left + $index * $spine_pitch}]
+        dict set spine_x [lindex $pair 1] [expr {$spine_left + ($index + 2) * $spine_pitch}]
+        incr index 5
+    }
+    foreach net [concat vss $singles] {
+        if {$net eq "rfin" || [dict exists $spine_x $net]} continue
+        dict set spine_x $net [expr {$spine_left + $index * $spine_pitch}]
+        incr index
+    }
+
+    # Both halves' tracks run to the further of the two spines, so they
+    # cross the same spines and have the same length.
+    set reach [dict create]
+    dict for {net x} $spine_x {
+        set other [partner $net]
+        if {$other ne "" && [dict exists $spine_x $other]} {
+            set x [expr {max($x, [dict get $spine_x $other])}]
+        }
+        dict set reach $net $x
     }
 
     set low  [dict create]
@@ -543,7 +579,7 @@ proc finish {spine_left} {
                 continue
             }
             set x [dict get $spine_x $net]
-            paint_box metal3 [expr {$xmin - 0.15}] [expr {$y - $half}] [expr {$x + 0.15}] [expr {$y + $half}]
+            paint_box metal3 [expr {$xmin - 0.15}] [expr {$y - $half}] [expr {[dict get $reach $net] + 0.15}] [expr {$y + $half}]
             via_at via3 $x $y 0.4
             if {![dict exists $low $net]} {
                 dict set low $net $y
