@@ -371,3 +371,78 @@ fingers of 0.15 and 0.25 um put metal1 and metal2 closer than the spacing
 rules. Gates are now contacted finger by finger with half-length contacts
 and joined on metal2, and drains and sources leave on metal1 above the
 device.
+
+7 Supply rejection
+==================
+
+7.1 Supply gain lost to act's wiring to vdd
+-------------------------------------------
+
+The extracted core rejected supply ripple 8 to 9 dB worse than its
+schematic, and at ff_hot it missed the specification's -36 dB (table in
+7.4). With the extracted capacitors between act or rep and the supplies left
+out of the netlist, ff_hot read -40.6 dB (run v_fr_sup). Leaving out every
+capacitor on xp and xn, or on outp and outn, moved it by less than 1 dB
+(runs v_x and v_out). act carried 18.7 fF to vdd against 13.0 fF on rep,
+because each wiring channel gave its lower track slot to whichever half of a
+pair a row reached first, and the two halves then had different neighbours
+from channel to channel. The half whose name sorts first now always takes
+the lower slot, and act and rep carry 16.0 and 15.7 fF to vdd. With this
+change alone the extracted core read -44.9, -46.6 and -42.6 dB at tt,
+ss_cold and ff_hot (runs A_tt, A_ss and A_ff).
+
+7.2 outp beside the pbias spine
+-------------------------------
+
+The spines were placed in name order, with each pair two pitches apart, so
+outp ran two pitches from the pbias spine and took 12.3 fF from it against
+0.3 fF on outn. Left out of the netlist, that one capacitor gained 1.7 dB at
+ff_hot (run A_nopb_ff). The pair spines now come first, nearest the rows,
+with three pitches between pairs, rfin and vss on the two flanks and the
+single nets after them. Both halves' tracks reach the further of their two
+spines. The first try nested the pairs around one middle, one pitch apart,
+which coupled xp to outp by 52 fF and was dropped. With the pairs nearer the
+rows, xp and xn carry about 150 fF of wiring instead of 190 fF.
+
+7.3 Supply bench operating point on the schematic at ss_cold
+------------------------------------------------------------
+
+After the staircase's reset, the transient operating point stopped with
+'timestep too small' at iref on the schematic at ss_cold, so the AC run
+never ran (run base_ss_sch). The supply bench now turns gmin and source
+stepping on before its AC run. On the extracted core at ss_cold the figure
+moved by 0.03 dB (runs A_ss and op_ss).
+
+7.4 Figures
+-----------
+
+The table below holds supply.gain_db before and after the changes of 7.1 and
+7.2. The schematic column does not depend on the drawing. Runs are named in
+brackets.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Extracted, before
+     - Extracted, after
+     - Schematic
+   * - tt
+     - -36.4 dB (base_tt)
+     - -45.0 dB (F_tt)
+     - -44.5 dB (final_sch_tt)
+   * - ss_cold
+     - -36.6 dB (base_ss)
+     - -42.8 dB (F_ss_cold)
+     - -43.0 dB (final_sch_ss_cold)
+   * - ff_hot
+     - -35.5 dB (base_ff_hot)
+     - -44.9 dB (F_ff_hot)
+     - -44.3 dB (final_sch_ff_hot)
+
+The extracted and schematic figures now lie within 1 dB of each other, so
+what remains is in the circuit. On the schematic at tt the difference
+between act and rep at 100 kHz is -41.4 dB (run base_tt_sch), 3 dB above
+the output's figure, so the front end leads. There the OTA input loads rep,
+and the dummy stands in for it on act. The stretch limit of -46 dB is not
+reached at any corner after both changes.
