@@ -24,59 +24,59 @@ C {lab_pin.sym} -300 -90 0 0 {name=l3 lab=vdd}
 C {lab_pin.sym} -300 -30 0 0 {name=l4 lab=pgate}
 T {bypass, source gates follow vdd ripple} -230 -70 0 0 0.25 0.25 {}
 T {Input stage} 300 -280 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 -180 0 0 {name=M0 l=10u w=10u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -180 0 0 {name=M0 l=10u w=14u ng=7 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 -210 0 0 {name=l5 lab=vdd}
 C {lab_pin.sym} 380 -180 0 0 {name=l6 lab=pgate}
 C {lab_pin.sym} 420 -150 0 0 {name=l7 lab=tail}
 C {lab_pin.sym} 420 -180 0 0 {name=l8 lab=vdd}
-T {tail, five 10 nA units} 470 -190 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 -60 0 0 {name=M1 l=2u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {tail, seven 10 nA units} 470 -190 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -60 0 0 {name=M1 l=4u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 -90 0 0 {name=l9 lab=tail}
 C {lab_pin.sym} 380 -60 0 0 {name=l10 lab=inp}
 C {lab_pin.sym} 420 -30 0 0 {name=l11 lab=a}
 C {lab_pin.sym} 420 -60 0 0 {name=l12 lab=tail}
-T {input pair, 8 um2 for 0.8 mV sigma} 470 -70 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 60 0 0 {name=M2 l=2u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {input pair, 16 um2 for 0.55 mV sigma} 470 -70 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 60 0 0 {name=M2 l=4u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 30 0 0 {name=l13 lab=tail}
 C {lab_pin.sym} 380 60 0 0 {name=l14 lab=inn}
 C {lab_pin.sym} 420 90 0 0 {name=l15 lab=b}
 C {lab_pin.sym} 420 60 0 0 {name=l16 lab=tail}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 180 0 0 {name=M3 l=1.5u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 180 0 0 {name=M3 l=3u w=0.56u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 150 0 0 {name=l17 lab=a}
 C {lab_pin.sym} 380 180 0 0 {name=l18 lab=a}
 C {lab_pin.sym} 420 210 0 0 {name=l19 lab=ground}
 C {lab_pin.sym} 420 180 0 0 {name=l20 lab=vss}
-T {diode load, small for speed} 470 170 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 300 0 0 {name=M4 l=1.5u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {diode load, 1.7 um2 against offset} 470 170 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 300 0 0 {name=M4 l=3u w=0.56u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 270 0 0 {name=l21 lab=b}
 C {lab_pin.sym} 380 300 0 0 {name=l22 lab=b}
 C {lab_pin.sym} 420 330 0 0 {name=l23 lab=ground}
 C {lab_pin.sym} 420 300 0 0 {name=l24 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 420 0 0 {name=M5 l=2.1u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 420 0 0 {name=M5 l=4.2u w=0.42u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 390 0 0 {name=l25 lab=a}
 C {lab_pin.sym} 380 420 0 0 {name=l26 lab=b}
 C {lab_pin.sym} 420 450 0 0 {name=l27 lab=ground}
 C {lab_pin.sym} 420 420 0 0 {name=l28 lab=vss}
 T {cross pair, about half the diode, never latches} 470 410 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 540 0 0 {name=M6 l=2.1u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 540 0 0 {name=M6 l=4.2u w=0.42u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 510 0 0 {name=l29 lab=b}
 C {lab_pin.sym} 380 540 0 0 {name=l30 lab=a}
 C {lab_pin.sym} 420 570 0 0 {name=l31 lab=ground}
 C {lab_pin.sym} 420 540 0 0 {name=l32 lab=vss}
 T {Hysteresis current} 1000 -280 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -180 0 0 {name=MH l=11.5u w=0.9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -180 0 0 {name=MH l=11.5u w=1.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1120 -210 0 0 {name=l33 lab=vdd}
 C {lab_pin.sym} 1080 -180 0 0 {name=l34 lab=pgate}
 C {lab_pin.sym} 1120 -150 0 0 {name=l35 lab=hsource}
 C {lab_pin.sym} 1120 -180 0 0 {name=l36 lab=vdd}
-T {switched current, about 1/12 of the tail} 1170 -190 0 0 0.25 0.25 {}
+T {switched current, about 1/11 of the tail} 1170 -190 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -60 0 0 {name=MS l=2u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1120 -90 0 0 {name=l37 lab=hsource}
 C {lab_pin.sym} 1080 -60 0 0 {name=l38 lab=o}
 C {lab_pin.sym} 1120 -30 0 0 {name=l39 lab=a}
 C {lab_pin.sym} 1120 -60 0 0 {name=l40 lab=vdd}
 T {into a while o is low, long against leakage} 1170 -70 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 60 0 0 {name=MC l=11.5u w=0.45u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 60 0 0 {name=MC l=11.5u w=0.7u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1120 30 0 0 {name=l41 lab=vdd}
 C {lab_pin.sym} 1080 60 0 0 {name=l42 lab=pgate}
 C {lab_pin.sym} 1120 90 0 0 {name=l43 lab=b}
@@ -146,12 +146,12 @@ C {lab_pin.sym} 2520 270 0 0 {name=l85 lab=s}
 C {lab_pin.sym} 2480 300 0 0 {name=l86 lab=o}
 C {lab_pin.sym} 2520 330 0 0 {name=l87 lab=nmid}
 C {lab_pin.sym} 2520 300 0 0 {name=l88 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2500 420 0 0 {name=M14 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2500 420 0 0 {name=M14 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2520 390 0 0 {name=l89 lab=vdd}
 C {lab_pin.sym} 2480 420 0 0 {name=l90 lab=s}
 C {lab_pin.sym} 2520 450 0 0 {name=l91 lab=nmid}
 C {lab_pin.sym} 2520 420 0 0 {name=l92 lab=vss}
-T {feedback, raises the rising threshold} 2570 410 0 0 0.25 0.25 {}
+T {strong feedback, rising threshold above the output snap} 2570 410 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2500 540 0 0 {name=M17 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2520 510 0 0 {name=l93 lab=vdd}
 C {lab_pin.sym} 2480 540 0 0 {name=l94 lab=s}
