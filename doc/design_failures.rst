@@ -371,3 +371,186 @@ fingers of 0.15 and 0.25 um put metal1 and metal2 closer than the spacing
 rules. Gates are now contacted finger by finger with half-length contacts
 and joined on metal2, and drains and sources leave on metal1 above the
 device.
+
+7 Offset, trim range and release
+================================
+
+Figures in this section are from the schematic at tt unless a corner is
+named. Each names its run folder under build/work.
+
+7.1 Offset bench stopped at a DC sweep point
+--------------------------------------------
+
+In run offset_base, sample 10 gave no figure. The rising DC sweep stepped
+across the fold where the comparator's output stage snaps over, and from the
+last point's solution Newton, gmin stepping and source stepping all missed
+the other branch. The transient fallback then stopped with 'timestep too
+small' at iref. The bench now takes trip, release, gain and the midscale
+output from one slow transient ramp, 0.2 mV/us at the filter output, which
+carries the latch across on its own capacitance. The lag of the filter
+cancels in the mean of the up and the down ramp. The operating points of the
+code search run with the comparator switched off, so none of them sits on
+the bistable output stage near the trim code.
+
+7.2 Timestep too small at the snap on a slow ramp
+-------------------------------------------------
+
+The first ramp stopped with 'timestep too small' at iref in 7 of 30 samples
+(runs offset_ramp30 and offset_ramp30b), always at an edge of wake. At
+0.2 mV/us the output node o crawls up, and the hysteresis switch MS and the
+Schmitt trigger changed state at the same level of o, about 0.78 V at tt.
+The Schmitt trigger's feedback device M14 went from 0.3 to 4 um, which lifts
+its rising threshold to 0.92 V at tt, 0.81 V at ss_cold and 1.04 V at ff_hot
+(runs schmitt_sw, schmitt_ss4 and schmitt_ff4, the trigger alone) and leaves
+its falling threshold near 0.55 V. The bench also got the MCU input load on
+wake and a step of at most 0.2 us, which left one failure in 30, and
+reltol 1e-5, which left none in two runs of 30 (offD2, offset_final1).
+
+7.3 Untrimmed offset set by the filter
+--------------------------------------
+
+The untrimmed offset over the 30 samples was 10.1 mV rms (run
+offset_ramp30c), twice the aim of about 5 mV. Runs with mismatch on one group
+of devices at a time (runs groups_1 to groups_13, 15 samples each, DC sweeps in a scratch copy
+of the bench, first-cut comparator) split it as listed below, in mV rms at the filter output. With
+no mismatch the offset is -0.10 mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Devices
+     - Offset, mV rms
+   * - filter, all devices
+     - 6.6
+   * - filter gm cells of Xdamp, Xout1 and Xout2
+     - 6.1
+   * - filter gm_wide tails and loads
+     - 4.1
+   * - filter gm_wide input pairs
+     - 1.6
+   * - filter CMFB
+     - 0
+   * - comparator diode loads M3, M4
+     - 3.1
+   * - comparator cross pair M5, M6
+     - 2.5
+   * - comparator input pair M1, M2
+     - 1.2
+   * - comparator PMOS mirror MPD, MPM
+     - 0.8
+   * - comparator copies MNA, MNB and feedback source
+     - 0.7
+   * - hysteresis sources and switch
+     - 0.1
+   * - DAC
+     - 0.2
+
+The comparator came to about 4.3 mV rms and the filter to 6.6 mV, so the
+filter alone is over the aim. The comparator's loads grew from 0.6 to 1.7 um2
+and its input pair from 8 to 16 um2, which by the square root of the area
+should bring its share to about 2.7 mV. That share was not run on its own. Larger loads slow the first stage, so the tail went from
+50 to 70 nA and the hysteresis current with it. Loads of 2.4 um2 at a 50 nA
+tail released in 0.46 us on 8 mV/us at tt (run compv_v1).
+
+7.4 Trim range one code short
+-----------------------------
+
+With the resized comparator the untrimmed offset is 8.6 mV rms over the 30
+samples and runs from -14.8 to +18.6 mV (run offset_final1). Sample 11 trims
+at code 3 and sample 17 at code 26, so one sample is one code outside the
+range of 4 to 27. The trimmed offset and the hysteresis hold in every sample.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure over 30 samples
+     - Range
+   * - untrimmed_mv
+     - -14.8 to 18.6
+   * - trim_code
+     - 3 to 26
+   * - trimmed_mv
+     - -0.68 to 0.74
+   * - hysteresis_mv
+     - 5.06 to 6.48
+
+The trim codes of the 30 samples are listed below in sample order.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Samples
+     - Codes
+   * - 1 to 10
+     - 14, 6, 6, 25, 15, 19, 17, 12, 17, 17
+   * - 11 to 20
+     - 3, 6, 17, 16, 13, 23, 26, 16, 18, 24
+   * - 21 to 30
+     - 9, 12, 14, 14, 21, 18, 22, 11, 9, 18
+
+7.5 Figures of the resized comparator
+-------------------------------------
+
+The table below holds the comparator bench at each corner with the resized
+comparator (runs comp_b_tt, comp_b_ss_cold and comp_b_ff_hot). Delays are
+the worst of the 8 ripple phases.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - hysteresis_mv
+     - 5.4
+     - 4.8
+     - 5.8
+   * - release_delay_us, 8 mV/us
+     - 0.345
+     - 0.387
+     - 0.308
+   * - release_delay_slow_us, 4 mV/us
+     - 0.421
+     - 0.476
+     - 0.363
+   * - edges_per_crossing
+     - 1
+     - 1
+     - 1
+   * - current_low_na
+     - 97.6
+     - 91.4
+     - 141.8
+   * - current_high_na
+     - 157.6
+     - 131.8
+     - 203.8
+   * - current_idle_na
+     - 123.5
+     - 109.0
+     - 163.4
+   * - current_sleep_na
+     - 0.21
+     - 0.12
+     - 5.46
+
+7.6 Release at slow slopes not shortened
+----------------------------------------
+
+On 4 mV/us the release takes longer than on 8 mV/us at every corner, and at
+ss_cold it grew from 0.444 to 0.476 us with the larger loads. Three changes
+were tried on a scratch copy of the comparator bench with three ripple
+phases. A PMOS mirror of 2 um in place of 0.5 um slowed the release on
+4 mV/us from 0.417 to 0.440 us (runs compv_base, compv_v8), because it adds
+capacitance on pd. Longer devices MS and MFB, meant to snap the output stage
+at a lower level of o, slowed it from 0.415 to 0.596 us (runs compv_v4,
+compv_v9). A 70 nA tail took the larger loads from 0.565 to 0.415 us (runs
+compv_v1, compv_v4), which recovers the load cost but does not go below the
+first cut. The output stage regenerates only once o is about 0.45 V from
+vdd, where the sources of MS and MFB leave saturation, so at slow slopes o
+spends long in its linear range before it snaps.
+
+The larger tail and the output-stage copies it feeds raise the receiver's
+power.total_uw at tt to 0.676 uW against the limit of 0.7 uW (run power_b,
+extracted core, DAC at midscale).
