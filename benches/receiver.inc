@@ -34,6 +34,16 @@
 .csparam stair_end    = {stair_stop}
 
 * ------------------------------------------------------------------------------
+* Time-step control
+* ------------------------------------------------------------------------------
+
+* Charge tolerance 0.3 pC in place of 0.01 pC. At the default, nodes that
+* hold a few femtocoulombs set the step after every ripple edge, about
+* 3,900 time points a microsecond. Here it is about 1,200, and the carrier
+* keeps its own grid of breakpoints below.
+.option chgtol = 3e-13
+
+* ------------------------------------------------------------------------------
 * Supply with CPU ripple
 * ------------------------------------------------------------------------------
 

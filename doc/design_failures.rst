@@ -629,3 +629,96 @@ spends long in its linear range before it snaps.
 The larger tail and the output-stage copies it feeds raise the receiver's
 power.total_uw at tt to 0.676 uW against the limit of 0.7 uW (run power_b,
 extracted core, DAC at midscale).
+
+9 Time steps of the carrier and ripple benches
+==============================================
+
+9.1 Ripple edges set by femtocoulomb nodes
+------------------------------------------
+
+A decode run at tt took 34 CPU minutes and 0.75 million time points, and the
+ripple alone cost about 3,900 points a microsecond, against about 1,500 on
+the first cut (run build/prof/d). The cause is ngspice's truncation-error
+control at its default charge tolerance of 0.01 pC. Nodes of the extracted
+core and the repaired blocks that hold a few femtocoulombs keep the step short
+for several nanoseconds after every ripple edge.
+
+The charge tolerance of the receiver benches is now 0.3 pC
+(benches/receiver.inc). A 6 us ripple run at tt then takes about 1,200 points
+a microsecond, and its filter output moves by 0.02 mV in 21.8 mV (runs in
+build/prof/rip). Power at tt moved from 0.622 to 0.626 uW and quiet stayed at
+0 transitions. The decode run at tt compares as follows (runs d and e2, both
+with breakpoints every fifth of a carrier period).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - chgtol 0.01 pC
+     - chgtol 0.3 pC
+   * - filter output at the end of 0110 above its RF-off level, mV
+     - 27.3
+     - 28.3
+   * - rise_us
+     - 2.985
+     - 3.009
+   * - fall_us
+     - 9.129
+     - 9.176
+   * - release_mv
+     - 2.20
+     - 1.71
+   * - CPU seconds
+     - 2017
+     - 1122
+
+9.2 Carrier grid reads the detector step low
+--------------------------------------------
+
+A decode run at tt with a breakpoint every tenth of a carrier period, about 50
+points a period, put the filter output 38.2 mV above its RF-off level at the
+end of 0110, against 27.3 mV with the bench's breakpoint every fifth of a
+period, and its wake fell 9.44 us after the carrier against 9.13 us (runs r10
+and d). The bench grid therefore reads the signal about a third low and the
+fall about 0.3 us early.
+
+The cause was found in 20 us carrier runs at tt with the ripple off (runs in
+build/prof/lc). While the carrier is on, the mean of the active gate rises and
+the leg step decays, the more so the coarser the grid. The gate is coupled
+through Cin and returned through Rb, so a small numerical error in the charge
+of the gate node integrates over the Rb C time constant of about 1.3 us. The
+table gives the state after 19.5 us of carrier.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Grid
+     - Points a microsecond
+     - Gate mean rise, mV
+     - Gate amplitude, mV
+     - Leg step, mV
+   * - breakpoint every fifth of a period, the bench
+     - 21,000
+     - 16.0
+     - 26.4
+     - 13.6
+   * - step control paced at 2.5 times the carrier
+     - 18,000
+     - 31.8
+     - 25.9
+     - 9.7
+   * - breakpoint every tenth of a period
+     - 36,700
+     - 6.5
+     - 34.0
+     - 18.9
+   * - fixed 36.4 ps step, 30 points a period
+     - 27,500
+     - 5.9
+     - 35.2
+     - 19.9
+
+A grid that holds the step within 2% of a fine run would cost 40 to 80 CPU
+minutes a decode run, over the 25 minutes a run may take. The decode,
+quiet and start-up benches keep the fifth-of-a-period breakpoints, and the
+difference is listed in signoff/pending as a bench limit (carrier-grid).
