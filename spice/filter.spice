@@ -30,10 +30,13 @@ Xout1    vdd vss xp   xn   outp outn load2 pbias gm
 Xout2    vdd vss xp   xn   outp outn load2 pbias gm
 Xcm2     vdd vss outp outn vref drive2 pbias cmfb
 
-* integrating capacitors, 1 pF each
-XCxp     xp   vss cap_cmim w=25.8u l=25.8u m=1
-XCxn     xn   vss cap_cmim w=25.8u l=25.8u m=1
-XCoutp   outp vss cap_cmim w=25.8u l=25.8u m=1
-XCoutn   outn vss cap_cmim w=25.8u l=25.8u m=1
+* integrating capacitors, 0.75 pF each
+* The drawn wiring and the gm gates add about 0.3 pF to each node, so the
+* capacitors are made smaller to hold the extracted cutoff near 83 kHz at tt
+* and above 72 kHz at fast and hot with the capacitors at wcs.
+XCxp     xp   vss cap_cmim w=22.4u l=22.4u m=1
+XCxn     xn   vss cap_cmim w=22.4u l=22.4u m=1
+XCoutp   outp vss cap_cmim w=22.4u l=22.4u m=1
+XCoutn   outn vss cap_cmim w=22.4u l=22.4u m=1
 
 .ends biquad
