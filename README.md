@@ -72,12 +72,23 @@ extracted or schematic.
 
 | Row | Bench figure | Corner | Value | Limit | Source |
 |---|---|---|---|---|---|
-| cutoff (core alone) | core_filter.cutoff_khz | tt, ss_cold, ff_hot | 67.4, 66.3, 66.6 kHz | 49 to 91 kHz | extracted |
-| cutoff (core alone) | core_filter.cutoff_khz | tt, ss_cold, ff_hot | 77.0, 75.5, 71.6 kHz | 49 to 91 kHz | schematic |
-| supply_gain | supply.gain_db | ss_cold | -36.6 dB | -36 dB | extracted |
-| power | power.total_uw | tt | 0.587 uW | 0.7 uW | extracted, analog only |
+| cutoff (core alone) | core_filter.cutoff_khz | tt, ss_cold, ff_hot | 83.3, 82.2, 83.2 kHz | 49 to 91 kHz | extracted |
+| cutoff (core alone) | core_filter.cutoff_khz | tt, ss_cold, ff_hot | 99.1, 96.7, 100.8 kHz | 49 to 91 kHz | schematic |
+| cutoff | filter.cutoff_khz | tt, ss_cold, ff_hot | 99.0, 94.9, 101.6 kHz | 49 to 91 kHz | schematic filter alone |
+| supply_gain | supply.gain_db | tt, ss_cold, ff_hot | -35.0, -35.4, -34.0 dB | -36 dB | extracted |
+| power | power.total_uw | tt | 0.649 uW | 0.7 uW | extracted, analog only |
+| decode_40mv | decode.bit_errors | tt, ss_cold, ff_hot | 0, 0, 0 | 0 | extracted |
+| release_margin | decode.release_mv | tt, ss_cold, ff_hot | 1.95, 2.57, 3.15 mV | 0 mV | extracted |
+| decode_fall | decode.fall_us | tt, ss_cold, ff_hot | 7.49, 8.21, 6.34 us | printed | extracted |
 | startup | startup.quiet_us | ss_cold | 68.8 us | 200 us | extracted |
 | comparator_edges | comparator.edges_per_crossing | tt | 1 | 1 | schematic |
+
+The integrating capacitors are sized for the drawn core, whose wiring adds
+about 0.3 pF to each integrating node. The schematic filter therefore sits
+above 91 kHz, and the filter bench, which simulates the schematic filter
+without that wiring, misses the cutoff row. The smaller capacitors also cost
+about 1.8 dB of supply rejection at 100 kHz, so supply_gain misses its row
+at every corner. Both are open.
 
 The comparator, rebuilt around a hysteresis current switched from its
 output stage, was measured on its own bench. Its figures are listed below.
@@ -90,9 +101,10 @@ output stage, was measured on its own bench. Its figures are listed below.
 
 Over the 30 mismatch samples at tt (offset bench, filter and comparator as
 schematic) the hysteresis runs from 4.35 to 7.63 mV and the trimmed offset
-from -0.68 to +0.62 mV. The decode and quiet rows on the repaired and
-drawn receiver come from the CI run only, and the open items in
-signoff/pending say which of them are not met yet. The first cut's results
+from -0.68 to +0.62 mV. The decode rows above come from single runs at
+40 mV. The quiet rows on the repaired and drawn receiver come from the CI
+run only, and the open items in signoff/pending say which of them are not
+met yet. The first cut's results
 are in the history of this file. The CPU time of each bench is in
 doc/run_times.rst.
 
