@@ -371,3 +371,191 @@ fingers of 0.15 and 0.25 um put metal1 and metal2 closer than the spacing
 rules. Gates are now contacted finger by finger with half-length contacts
 and joined on metal2, and drains and sources leave on metal1 above the
 device.
+
+7 Filter centre and release timing
+==================================
+
+7.1 Extracted cutoff 12% under the schematic
+--------------------------------------------
+
+With 1 pF integrating capacitors the extracted core's cutoff was 67.6 kHz
+at tt, 66.4 kHz at ss_cold and 67.8 kHz at ff_hot (core_filter, runs
+cf_base_tt, cf_base_ss_cold and cf_base_ff_hot), against 77 kHz on the
+schematic. The drawn wiring and the transconductor gates add about 0.3 pF
+to each integrating node, which was found from the cutoff's change between
+the capacitors' bcs and wcs corners. The four capacitors are now 0.75 pF
+(22.4 um square).
+
+The extracted figures with the new capacitors are listed below (core_filter,
+runs cf_c_CORNER). The last three columns are the crossings of
+benches/crossings.toml, run through a scratch copy of the core's
+configuration.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+     - ff_hot_wcs
+     - ff_hot_low
+     - ss_cold_bcs
+   * - cutoff_khz
+     - 83.3
+     - 82.2
+     - 83.2
+     - 72.1
+     - 79.3
+     - 94.9
+   * - q
+     - 0.733
+     - 0.738
+     - 0.730
+     - 0.732
+     - 0.729
+     - 0.736
+
+The ss_cold_bcs crossing is over the 91 kHz limit, and this is still open.
+The capacitors alone cannot hold both ends. The transconductors give 14% more
+cutoff at 0 C and 1.08 V than at 70 C and 1.32 V, and the capacitor corners
+add their own 20%, so a floor of 72 kHz at ff_hot_wcs puts ss_cold_bcs near
+95 kHz. The row's own corners pair slow and cold with wcs and fast and hot
+with bcs, where the spreads cancel.
+
+7.2 Release slowed by the detector gate
+---------------------------------------
+
+With the new capacitors and the 30 nA legs, wake fell 8.80 us after the
+carrier at ss_cold (scratch copy of decode with act, rep, the gate nodes,
+the filter and wake written out, run probe_ss_cold, extracted core). The
+output stepped by 27.3 mV for 13.6 mV at act, and the filter followed act
+within 0.4 mV of an ideal biquad at 82.2 kHz and Q 0.74 driven by the
+recorded act. The delay splits as follows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Delay
+     - How it was found
+   * - filter
+     - 4.7 us
+     - ideal biquad step to 3.5 mV of 27.3 mV
+   * - detector leg and gate
+     - 3.1 us
+     - recorded output at 3.5 mV, 7.8 us, less the filter's share
+   * - comparator
+     - 1.0 us
+     - fall of wake at 8.8 us, output then 2.0 mV above its RF-off level and falling at 1.2 mV/us
+
+The leg's own small-signal recovery at act is 1.56 us at ss_cold (AC
+current into act, scratch bench, run leg_base_ss_cold). The slow tail comes
+from the active detector gate instead. At the end of the carrier its mean sits
+8.2 mV above the replica gate and recovers through Rb with 2.5 us, and the
+act tail follows it. The same kick is 1.5 mV with a 50 MHz carrier and
+2.9 mV at 915 MHz without the board match under gear integration (scratch
+bench, runs kick_c_ss_cold and kick915_c_ss_cold), so its source is not
+located yet. Its recovery is set by the gate network, not by the leg.
+
+7.3 Leg current
+---------------
+
+The legs now run at 40 nA instead of 30 nA, with the load, the lower shifter
+and the upper shifter scaled to match, and the leg's recovery at act falls
+as listed below (runs leg_base_CORNER and leg_c43_CORNER).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - leg resistance at act, 30 nA
+     - 4.73 Mohm
+     - 4.43 Mohm
+     - 5.06 Mohm
+   * - recovery, 30 nA
+     - 1.53 us
+     - 1.56 us
+     - 1.66 us
+   * - leg resistance at act, 40 nA
+     - 3.33 Mohm
+     - 3.12 Mohm
+     - 3.61 Mohm
+   * - recovery, 40 nA
+     - 1.20 us
+     - 1.13 us
+     - 1.38 us
+   * - replica drain, 40 nA
+     - 1.50 U_T
+     - 1.51 U_T
+     - 1.48 U_T
+
+Other sizes failed on the way. At 50 nA the recovery reached 1.02 us at tt
+and the power bench read 0.673 uW (run power_k53_tt), but the stability
+bench's operating point stopped with 'timestep too small' at the bias
+block's sleep node at tt (run stab_a_tt). At 45 nA the load had 3 um
+fingers against the 2 um pbias unit, and the replica drain rose to 1.70 to
+1.80 U_T with a recovery of 1.33 to 1.75 us, while one variant lost its
+operating point in the AC bench at tt. The kept sizes give every finger the
+width of its counterpart in the vref branch. The upper shifter has 10
+fingers where 10.7 would match, which lowers the drain by about 2 mV.
+
+7.4 Release after the change
+----------------------------
+
+The decode bench at 40 mV with the 0.75 pF capacitors and the 40 nA legs
+gave the figures below (extracted core, runs decode_c_tt, decode_c_ss_cold,
+decode_c_ff_hot and decode_c_tt_25). The first cut's fall at ss_cold was
+9.91 us, and the recentred filter alone brought it to 8.80 us.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+     - tt, 25 mV
+   * - bit_errors
+     - 0
+     - 0
+     - 0
+     - 0
+   * - fall_us
+     - 7.49
+     - 8.21
+     - 6.34
+     - 7.28
+   * - release_mv
+     - 1.95
+     - 2.57
+     - 3.15
+     - 2.09
+   * - rise_us
+     - 2.78
+     - 2.57
+     - 3.21
+     - 4.12
+
+The decode bench was not run at the ff_hot_wcs crossing, where the cutoff
+is lowest.
+
+7.5 Rows lost by the smaller capacitors
+---------------------------------------
+
+The filter bench simulates the schematic filter alone, without the drawn
+wiring, and now reads 99.0 kHz at tt, 94.9 kHz at ss_cold and 101.6 kHz at
+ff_hot (runs filter_c_CORNER), over the 91 kHz limit of the cutoff row.
+The drawn core reads 83.3, 82.2 and 83.2 kHz. The bench must take the
+extracted core for the row to hold, and this is still open.
+
+The supply gain at 100 kHz went from -36.6 dB to -34.9 dB at ss_cold and
+from -36.4 dB to -34.5 dB at tt with the capacitors alone (runs
+supply_base_CORNER and supply_caps_CORNER), because the filter passes more
+of the remaining differential ripple at 100 kHz. The 40 nA legs give back
+about 0.5 dB, to -35.4 dB at ss_cold, -35.0 dB at tt and -34.0 dB at ff_hot
+(runs supply_c_CORNER), which still misses the -36 dB row at every corner.
+This is still open.
