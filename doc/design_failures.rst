@@ -546,13 +546,14 @@ is lowest.
 7.5 Rows lost by the smaller capacitors
 ---------------------------------------
 
-The filter bench simulates the schematic filter alone, without the drawn
-wiring, and now reads 99.0 kHz at tt, 94.9 kHz at ss_cold and 101.6 kHz at
+The filter bench of this revision simulates the schematic filter alone,
+without the drawn wiring, and now reads 99.0 kHz at tt, 94.9 kHz at ss_cold and 101.6 kHz at
 ff_hot (runs filter_c_CORNER), over the 91 kHz limit of the cutoff row.
 The drawn core reads 83.3, 82.2 and 83.2 kHz. The bench must take the
 extracted core for the row to hold, and this is still open.
 
-The supply gain at 100 kHz went from -36.6 dB to -34.9 dB at ss_cold and
+On the core as drawn before the supply repair, the supply gain at 100 kHz
+went from -36.6 dB to -34.9 dB at ss_cold and
 from -36.4 dB to -34.5 dB at tt with the capacitors alone (runs
 supply_base_CORNER and supply_caps_CORNER), because the filter passes more
 of the remaining differential ripple at 100 kHz. The 40 nA legs give back

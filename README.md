@@ -85,10 +85,11 @@ extracted or schematic.
 
 The integrating capacitors are sized for the drawn core, whose wiring adds
 about 0.3 pF to each integrating node. The schematic filter therefore sits
-above 91 kHz, and the filter bench, which simulates the schematic filter
-without that wiring, misses the cutoff row. The smaller capacitors also cost
-about 1.8 dB of supply rejection at 100 kHz, so supply_gain misses its row
-at every corner. Both are open.
+above 91 kHz, and a filter bench that simulates the schematic filter
+without that wiring misses the cutoff row. On the core as drawn before the
+supply repair, the smaller capacitors also cost about 1.8 dB of supply
+rejection at 100 kHz, so supply_gain missed its row at every corner. Both
+are open.
 
 The comparator, rebuilt around a hysteresis current switched from its
 output stage, was measured on its own bench. Its figures are listed below.
