@@ -235,6 +235,9 @@ echo current_high_na = $&current_high_na
 echo current_idle_na = $&current_idle_na
 echo current_sleep_na = $&current_sleep_na
 echo wake_sleep_v = $&wake_sleep_v
+
+* CPU time of this run
+shell python3 $ROOT/benches/cpu_time.py
 .endc
 
 .end

@@ -35,7 +35,8 @@ Rboard       rfin       0         50
 * the legs and the bias loop. Every figure is taken against the voltage it
 * makes from act to rep, the filter's positive input, so it is the filter's
 * own, with the drawn wiring on its nodes, whatever the legs' impedance.
-Vdrive       drive      0         dc 0 ac 1
+* The ramp is used by the transient alone, which reads the DC transfer.
+Vdrive       drive      0         dc 0 ac 1 PWL(0 0.5 20u 0.5 2.02m -6)
 Gact         0          act       drive 0  1n
 Grep         rep        0         drive 0  1n
 
@@ -102,35 +103,23 @@ print transresistance_mohm
 * DC transfer and compression at 40 mV out
 * ------------------------------------------------------------------------------
 
-* The comparator is disabled for these points, because its latch makes the
-* DC solution fragile where the output crosses its trip point. Its input
-* gates draw picoamperes either way. Each point is its own transient
-* operating point, since a DC sweep starts from Newton, which fails here.
-alter vcomparator dc = 0
-setplot const
-let drives  = vector(5)
-let inputs  = vector(5)
-let outputs = vector(5)
-let drives[0] = -0.1
-let drives[1] = 0.1
-let point = 0
-while point < 5
-  if point > 1
-    let slope = (outputs[point - 1] - outputs[point - 2]) / (drives[point - 1] - drives[point - 2])
-    let const.drives[point] = drives[point - 1] + (0.04 - outputs[point - 1]) / slope
-  end
-  let drive_now = drives[point]
-  alter vdrive dc = $&drive_now
-  op
-  let const.inputs[point]  = v(rep) - v(act)
-  let const.outputs[point] = v(outp) - v(outn)
-  let const.point = point + 1
-end
-setplot const
-let gain_small      = (outputs[1] - outputs[0]) / (inputs[1] - inputs[0])
-let compression_pct = 100 * (1 - outputs[4] / (gain_small * inputs[4]))
-let output40_mv     = outputs[4] * 1e3
-print gain_small output40_mv compression_pct
+* The transfer is read on a 2 ms ramp of the drive, slow enough that the
+* filter's delay shifts the output by under 0.1 mV. Separate operating
+* points at each drive failed at the bias's reference node at tt.
+alter vdrive ac = 0
+alter itest ac = 0
+tran 1u 2.02m
+let vod = v(outp) - v(outn)
+let vin = v(rep) - v(act)
+meas tran vo_lo find vod when vin=-1m cross=1
+meas tran vo_hi find vod when vin=1m cross=1
+meas tran vi_lo find vin when vin=-1m cross=1
+meas tran vi_hi find vin when vin=1m cross=1
+meas tran vod_top max vod
+meas tran vin40 find vin when vod=0.04 cross=1
+let gain_small      = (vo_hi - vo_lo) / (vi_hi - vi_lo)
+let compression_pct = 100 * (1 - 0.04 / (gain_small * vin40))
+print gain_small compression_pct
 
 * CPU time of this run
 shell python3 $ROOT/benches/cpu_time.py

@@ -250,6 +250,9 @@ echo hysteresis_mv = $&hysteresis_mv
 echo step_mv = $&step_mv
 echo gain = $&gain
 echo ramp_edges = $&edges
+
+* CPU time of this run
+shell python3 $ROOT/benches/cpu_time.py
 .endc
 
 .end

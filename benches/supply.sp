@@ -19,5 +19,8 @@ ac dec 20 1k 10meg
 let difference = v(xdut.outp) - v(xdut.outn)
 meas ac supply_gain find vdb(difference) at=100k
 echo "gain_db = $&supply_gain"
+
+* CPU time of this run
+shell python3 $ROOT/benches/cpu_time.py
 .endc
 .end

@@ -11,8 +11,8 @@ C {ipin.sym} -400 -260 0 0 {name=p3 lab=inp}
 C {ipin.sym} -400 -240 0 0 {name=p4 lab=inn}
 C {opin.sym} -400 -220 0 0 {name=p5 lab=out}
 C {ipin.sym} -400 -200 0 0 {name=p6 lab=pbias}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 -200 0 0 {name=MT l=10u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {two units, 20 nA tail} 250 -210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -200 0 0 {name=MT l=10u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {one unit, 10 nA tail, for power} 250 -210 0 0 0.2 0.2 {}
 C {lab_pin.sym} 220 -230 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} 180 -200 0 0 {name=l2 lab=pbias}
 C {lab_pin.sym} 220 -170 0 0 {name=l3 lab=tail}
