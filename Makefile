@@ -90,13 +90,25 @@ test: cells layout
 # Recorded runs outside CI
 # ------------------------------------------------------------------------------
 
-.PHONY: startup-burst crossings
+.PHONY: startup-burst startup-sleep step-time crossings
 
 # Start-up at slow and cold with a 40 mV burst 200 us after enable.
-startup-burst: cells
-	signoff sim signoff/saswur.toml startup --corner ss_cold --at burst=1
-	python3 benches/measure.py decode \
-	    "$$(find build/signoff/saswur.sim.startup -name startup.dat | head -n 1)" --prefix burst_
+startup-burst: cells layout
+	signoff sim signoff/saswur.toml startup --corner ss_cold --at burst=1 \
+	    --out build/records/startup_burst
+	SIGNOFF_VDD=1.08 python3 benches/measure.py decode \
+	    "$$(find build/records/startup_burst -name startup.dat | head -n 1)" --prefix burst_
+
+# Start-up at slow and cold after en is low for 5 us.
+startup-sleep: cells layout
+	signoff sim signoff/saswur.toml startup --corner ss_cold --at sleep_pulse=5u \
+	    --out build/records/startup_sleep
+
+# Decode at every corner with the staircase's step 10% longer, which moves
+# every edge of the search against the solver's steps.
+step-time: cells layout
+	signoff sim signoff/saswur.toml decode --corner tt,ss_cold,ff_hot \
+	    --at rf_mv=40 --at step_time=11u --out build/records/step_time
 
 # Each block's shortest bench at the crossings of the ranges, and decode at
 # fast and hot with the capacitors at wcs, written to doc/crossings.rst.

@@ -105,9 +105,13 @@ print transresistance_mohm
 
 * The transfer is read on a 2 ms ramp of the drive, slow enough that the
 * filter's delay shifts the output by under 0.1 mV. Separate operating
-* points at each drive failed at the bias's reference node at tt.
+* points at each drive failed at the bias's reference node at tt. The
+* comparator sleeps through the ramp, because its snap at the trip point
+* stopped the run there with a time step too small. Its input gates draw
+* picoamperes either way.
 alter vdrive ac = 0
 alter itest ac = 0
+alter vcomparator dc = 0
 tran 1u 2.02m
 let vod = v(outp) - v(outn)
 let vin = v(rep) - v(act)
