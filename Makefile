@@ -90,7 +90,7 @@ test: cells layout
 # Recorded runs outside CI
 # ------------------------------------------------------------------------------
 
-.PHONY: startup-burst startup-sleep step-time crossings
+.PHONY: startup-burst startup-sleep step-time crossings run-times
 
 # Start-up at slow and cold with a 40 mV burst 200 us after enable.
 startup-burst: cells layout
@@ -120,3 +120,7 @@ crossings: cells layout
 	-signoff sim benches/crossings.toml decode --corner ff_hot_wcs \
 	    --at rf_mv=40 --out build/crossings/decode
 	python3 benches/crossings.py build/crossings/blocks build/crossings/decode doc/crossings.rst
+
+# CPU time of every run of the last whole sign-off run, for doc/run_times.rst.
+run-times:
+	python3 benches/run_times.py build/signoff/saswur/spec doc/bench_times.rst

@@ -89,15 +89,15 @@ echo "rep_v = $&rep_v"
 echo "vref_v = $&vref_v"
 
 * settled steps at 25 and 40 mV peak
-save xcore.act xcore.gate_active
+save act xcore.gate_active
 tran 20p $&high_end 0 40p
 let off_from  = off_end - window
 let low_from  = low_end - window
 let high_from = high_end - window
 let peak_from = high_end - 10n
-meas tran act_off  avg xcore.act from=$&off_from  to=$&off_end
-meas tran act_low  avg xcore.act from=$&low_from  to=$&low_end
-meas tran act_high avg xcore.act from=$&high_from to=$&high_end
+meas tran act_off  avg act from=$&off_from  to=$&off_end
+meas tran act_low  avg act from=$&low_from  to=$&low_end
+meas tran act_high avg act from=$&high_from to=$&high_end
 meas tran gate_pp  pp  xcore.gate_active from=$&peak_from to=$&high_end
 let step25_mv = (act_off - act_low) * 1e3
 let step40_mv = (act_off - act_high) * 1e3

@@ -64,9 +64,11 @@ Vcode0   code0  0      0
 .param sweep = 300u
 .param hold  = 20u
 
-* Tight tolerances, because looser ones stopped the ramp with 'timestep too
-* small' at iref in up to 7 of 30 samples when the output stage snapped over.
-.option method=gear reltol=1e-5 trtol=1 abstol=1e-14
+* Tight relative tolerances, because looser ones stopped the ramp with
+* 'timestep too small' at iref in up to 7 of 30 samples when the output
+* stage snapped over. The current tolerance stays at its default, because at
+* 0.01 pA the same stop came back in one sample with the 1 Tohm node shunt.
+.option method=gear reltol=1e-5 trtol=1
 
 .control
 * The operating points need gmin and source stepping back, which the sign-off

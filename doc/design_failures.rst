@@ -911,3 +911,32 @@ of the remaining differential ripple at 100 kHz. The 40 nA legs give back
 about 0.5 dB, to -35.4 dB at ss_cold, -35.0 dB at tt and -34.0 dB at ff_hot
 (runs supply_c_CORNER), which still misses the -36 dB row at every corner.
 This is still open.
+
+11 Operating point of the whole receiver
+========================================
+
+11.1 First point of the transient operating point in NaN
+--------------------------------------------------------
+
+With the bias-loop OTA at 10 nA, the decode, quiet, supply and filter runs at
+tt lost their operating point in the first whole run of the revision. The
+transient that settles the operating point returned NaN on every node at its
+first point, and ngspice named the bias's reference node iref. Its failure
+depended on small changes anywhere in the receiver. A 1 ms transient with the
+other settings unchanged ran through under a smaller relative tolerance, under
+Gear integration, with a first step of 10 ns in place of 1 us and with a shunt
+of 1 Tohm from every node to ground. It did not under a larger gmin or with
+more iterations a point (scratch runs of the supply bench's staircase at tt).
+The shunt was kept, as an option of the sign-off set-up, because it leaves the
+integration of the carrier as it is, costs no time and draws about a
+picoampere a node.
+
+11.2 Comparator snap during the filter's ramp
+---------------------------------------------
+
+The filter bench reads the compression on a 2 ms ramp of the input. At tt the
+ramp stopped with a time step too small at iref at the instant the comparator
+tripped. The comparator now sleeps through the ramp. The same snap stops runs
+where the comparator is part of the figure (the offset bench's ramp and,
+before the revision, one decode run at the fall of wake). The step-time runs
+of section 5 of doc/design_review.rst test the decode benches for it.

@@ -31,19 +31,17 @@ it, and where it stands on the first transistor cut.
      - Threshold placed on the release. The staircase presets code 0, steps
        upward and takes the lowest code at which wake falls, plus two.
      - decode with a trailing 0, release_mv
-     - Staircase and trailing 0 run at every corner. 0 errors at tt and
-       ff_hot. At ss_cold wake falls 9.9 us after the carrier and the 9.5
-       us sample reads 1. release_mv is -0.71 mV at tt, so the row
-       release_margin is open.
+     - Staircase and trailing 0 run at every corner. After the revision of
+       section 4 the trailing 0 decodes at every corner and release_mv is
+       positive at every corner (table in README.md).
    * - R2
      - The OTA had to charge a 10 pF board capacitor through Rb, over 430 us.
      - binding
      - RF coupled on chip through Cin, replica gate given an equal Cr, OTA
        tail 20 nA with Cc 0.5 pF.
      - startup from sleep with ready_us and a 40 mV burst 200 us after enable
-     - quiet_us is 190.6 us at ss_cold, inside 200 us. The burst 200 us
-       after enable is the make target startup-burst, which was not run
-       yet.
+     - quiet_us is inside 200 us at ss_cold (README.md). The burst 200 us
+       after enable is the make target startup-burst (section 5).
    * - R3
      - A DC operating point inside the hysteresis band left wake high, and an
        edge count passed it.
@@ -73,15 +71,16 @@ it, and where it stands on the first transistor cut.
      - binding
      - Sample at 9.5 us and centre the cutoff at 75 kHz.
      - decode rise_us and fall_us at every corner
-     - rise_us and fall_us are printed at every corner. fall_us is 9.91
-       us at ss_cold, past the sample. The crossing run at 70 C with wcs
-       capacitors was not run.
+     - rise_us and fall_us are printed at every corner, and fall_us is
+       under 8.5 us at every corner after the revision. The crossing runs
+       are in doc/crossings.rst.
    * - R7
      - Swapping outp and outn at a symmetric CMFB sense is no fault.
      - CI
      - The planted slip exchanges the CMFB amplifier's sense and reference.
      - stability cm_pm_deg under the fault
-     - Not built. The fault is on the open items.
+     - Built as the fault cmfb_swap of signoff/saswur.toml, a patch in
+       tests/faults applied to a copy.
    * - R8
      - Decap fill cells leak about 0.5 uW.
      - binding
@@ -101,8 +100,8 @@ it, and where it stands on the first transistor cut.
      - margin
      - Dummy OTA input device on act.
      - supply at every corner
-     - Dummy OTA input on act. supply.gain_db is -36.8, -37.1 and -50.3
-       dB.
+     - Dummy OTA input on act, and the drawn legs' wiring balanced
+       (doc/design_failures.rst section 7). supply.gain_db is in README.md.
    * - R11
      - A search raised too soon after enable picks a code below the settled
        level.
@@ -190,3 +189,150 @@ the second review's case (code 29 found at 70 C, step 1.715 mV, cooled to 0 C
 with step 1.365 mV) the margin is 3.43 - 13 x 0.35 = -1.1 mV, the failure the
 review describes. This is an analysis, and the model run that checks it with a
 3 sigma offset is not built yet.
+
+4 Revision after the first cut
+==============================
+
+The first whole-receiver cut missed or nearly missed several rows, and a
+revision of the plan set a target for each. A review of that revision added
+the findings R13 to R17. The table gives each case, its severity, the fix,
+the run that covers it and where it stands. Figures named here come from the
+runs in brackets. The rows of the specification are in the table of
+README.md.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 25 10 25 15 17
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - Hysteresis
+     - The cross pair's ratio gave 1.0 to 12.5 mV over the corners and 0.2
+       to 20.1 mV over the samples.
+     - binding
+     - Hysteresis set by a current switched from the first stage, cross pair
+       for regeneration only.
+     - comparator bench at every corner, offset bench over 30 samples
+     - Met. 5.5, 4.8 and 5.8 mV at tt, ss_cold and ff_hot, and 5.03 to
+       6.45 mV over the samples (schematic, CI run and offset re-run).
+   * - Release timing
+     - wake fell 9.91 us after the carrier at ss_cold, past the 9.5 us
+       sample, and release_mv was -0.71 mV at tt.
+     - binding
+     - Cutoff centred near 81 kHz on the extraction with 0.75 pF
+       capacitors, detector legs at 40 nA, comparator delay budget.
+     - decode fall_us and release_mv at every corner
+     - Met on the extracted core (README.md). The delay was split in a
+       probed decode run at ss_cold (doc/design_failures.rst section 10).
+   * - Detector gain
+     - Stacked NMOS shifters doubled the baseband step.
+     - margin
+     - PMOS upper shifter with its well at its source.
+     - detector bench, decode
+     - Done. The detector bench prints the leg step for 25 and 40 mV
+       (README.md).
+   * - Offset and trim range
+     - About 7 mV rms untrimmed, so the trim range covered 2.4 sigma on
+       one side.
+     - margin
+     - Larger comparator loads and input pair.
+     - offset bench, trim codes of 30 samples
+     - Open. Codes 3 to 26 and 8.6 mV rms against codes 4 to 27 and about
+       5 mV. The filter's gm cells set 6.1 mV rms of it. offset-range in
+       signoff/pending, three attempts on the comparator.
+   * - Start-up
+     - quiet_us was 190.6 us at ss_cold.
+     - margin
+     - Reference filter held charged in sleep, self-latching pbias kick.
+     - startup at ss_cold with ngate and pbias printed, sleep pulse run
+     - Met (README.md). The runs with a 5 us sleep pulse and with the
+       burst are in section 5.
+   * - Supply
+     - supply.gain_db was -36.8 dB at tt.
+     - binding
+     - Balanced wiring of act and rep to vdd, pair spines away from pbias,
+       faster and wider legs.
+     - supply at every corner on the extracted core
+     - Met with margin at every corner (README.md).
+   * - Run time
+     - The whole run took 66 minutes on 8 cores by file stamps.
+     - CI
+     - Wake load reduced to the flip-flop's input stage, only the read
+       vectors kept, charge tolerance 0.3 pC on the receiver benches.
+     - CPU time of every run, doc/run_times.rst
+     - Within 200 CPU minutes, 30 minutes of wall time and 25 minutes a
+       run (doc/run_times.rst). The carrier grid is not within 2% of a
+       fine grid, carrier-grid in signoff/pending.
+   * - Crossings
+     - Corners alone missed slow and cold passives with fast
+       transistors and the reverse.
+     - margin
+     - Recorded runs at the crossings.
+     - make crossings, doc/crossings.rst
+     - Run once (section 5).
+   * - R13
+     - A trial entered straight from code 0 dips the output and releases
+       wake one code low.
+     - in use
+     - Each trial entered through the trial code minus 3.
+     - logic bench case with the model's DAC at Q 0.79, staircase one
+       code a step
+     - The staircase of the benches steps one code at a time. The logic
+       and its bench are not built (signoff/pending).
+   * - R14
+     - A fall within 8.5 us is out of reach at a 62 kHz cutoff floor.
+     - binding
+     - Cutoff floor about 72 kHz at every corner and crossing, leg recovery
+       about 1 us.
+     - decode fall_us, decode at ff_hot with wcs capacitors
+     - Met at the corners. The crossing decode is in section 5.
+   * - R15
+     - A faster fall and a positive release_mv fight each other.
+     - margin
+     - Release delay budget of 0.4 us at 8 mV/us.
+     - comparator bench delay, decode release_mv
+     - Met. 0.345, 0.387 and 0.308 us at tt, ss_cold and ff_hot
+       (schematic, CI run). At 4 mV/us it is 0.476 us at
+       ss_cold.
+   * - R16
+     - A vg precharge cannot bring start-up to 150 us.
+     - margin
+     - Reference filter held through sleep, pbias pull-down that turns
+       itself off.
+     - startup at ss_cold
+     - Met (README.md).
+   * - R17
+     - The first CPU budget rested on wall times.
+     - CI
+     - CPU time of each run printed by the bench itself.
+     - doc/run_times.rst
+     - Recorded from a whole sign-off run.
+
+5 Recorded runs outside CI
+==========================
+
+The runs below were made once with `signoff sim` on the revision, with the
+core extracted and the other blocks as schematic. Their make targets are
+named in brackets.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Result
+   * - decode at tt, ss_cold and ff_hot with the staircase step 11 us (step-time)
+     - Every run went through. 0 errors, fall_us 7.22, 8.02 and 5.91 us,
+       release_mv 2.08, 1.86 and 3.49 mV.
+   * - decode at ff_hot_wcs (crossings)
+     - 0 errors, fall_us 7.86 us, release_mv 3.48 mV.
+   * - block benches at the crossings (crossings)
+     - All met except the cutoff at ss_cold_bcs, 92.3 kHz against 91 kHz
+       (doc/crossings.rst, crossing-cutoff in signoff/pending).
+   * - start-up at ss_cold after en is low for 5 us (startup-sleep)
+     - quiet 21.5 us after en rises again.
+   * - 0110 at 40 mV 200 us after enable at ss_cold (startup-burst)
+     - 0 errors, fall_us 8.04 us, quiet_us 111.5 us.

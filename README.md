@@ -61,60 +61,79 @@ two-code margin.
 The core (both detector legs, the gate network and the filter) is drawn by
 layout/core.tcl from the kit's Magic generators. Its configuration
 signoff/core.toml checks DRC, LVS and extraction and holds the filter
-cutoff on the core alone. Every receiver bench that instantiates the core
-simulates its extraction, with parallel fingers merged by
-layout/merge_fingers.py. The other blocks are simulated from their
-schematics.
+cutoff on the core alone, and it ends SIGNOFF PASS. Every receiver bench that
+instantiates the core simulates its extraction, with parallel fingers merged
+by layout/merge_fingers.py. The other blocks are simulated from their
+schematics. The Source column says which. The real-number model, the logic
+and its flow are not built yet, and their rows stand in signoff/pending.
 
-The figures below come from single-bench `signoff sim` runs made while the
-blocks were repaired. The source column says whether the core was
-extracted or schematic.
+The table below holds every row of signoff/saswur.toml at the corners it
+names. The figures come from one `.ci/run` on a clean clone with an empty
+HOME, which ran the whole sign-off on an 8-core machine. Two benches were
+re-run with `signoff sim` after a fix to the bench alone. The offset bench
+lost one of its 30 samples in that run to a time step too small at the
+comparator's snap, and its rows come from the 30 samples run after its
+current tolerance was relaxed. The detector bench probed an internal name of
+the core that the extraction does not keep, and its rows come from a run at
+tt after the fix.
 
-| Row | Bench figure | Corner | Value | Limit | Source |
-|---|---|---|---|---|---|
-| cutoff (core alone) | core_filter.cutoff_khz | tt, ss_cold, ff_hot | 83.3, 82.2, 83.2 kHz | 49 to 91 kHz | extracted |
-| cutoff (core alone) | core_filter.cutoff_khz | tt, ss_cold, ff_hot | 99.1, 96.7, 100.8 kHz | 49 to 91 kHz | schematic |
-| cutoff | filter.cutoff_khz | tt, ss_cold, ff_hot | 99.0, 94.9, 101.6 kHz | 49 to 91 kHz | schematic filter alone |
-| supply_gain | supply.gain_db | tt, ss_cold, ff_hot | -35.0, -35.4, -34.0 dB | -36 dB | extracted |
-| power | power.total_uw | tt | 0.649 uW | 0.7 uW | extracted, analog only |
-| decode_40mv | decode.bit_errors | tt, ss_cold, ff_hot | 0, 0, 0 | 0 | extracted |
-| release_margin | decode.release_mv | tt, ss_cold, ff_hot | 1.95, 2.57, 3.15 mV | 0 mV | extracted |
-| decode_fall | decode.fall_us | tt, ss_cold, ff_hot | 7.49, 8.21, 6.34 us | printed | extracted |
-| startup | startup.quiet_us | ss_cold | 68.8 us | 200 us | extracted |
-| comparator_edges | comparator.edges_per_crossing | tt | 1 | 1 | schematic |
+| Row | Figure | Limit | tt | ss_cold | ff_hot | Source |
+| --- | --- | --- | --- | --- | --- | --- |
+| function_typical | decode.bit_errors | at most 0 | 0 |  |  | extracted core |
+| decode_40mv | decode.bit_errors | at most 0 | 0 | 0 | 0 | extracted core |
+| quiet_rf_off | quiet.transitions | at most 0 | 0 | 0 | 0 | extracted core |
+| supply_gain | supply.gain_db | at most -36 dB | -55.0 | -58.1 | -59.1 | extracted core |
+| cutoff | filter.cutoff_khz | at least 49 and at most 91 kHz | 81.4 | 80.4 | 81.1 | extracted core |
+| offset_trimmed | offset.trimmed_mv | at least -1.5 and at most 1.5 mV | -0.68 to +0.74 (30 samples) |  |  | schematic, offset re-run |
+| power | power.total_uw | at most 0.7 uW | 0.694 |  |  | extracted core |
+| model_step | model.step_error_pct | at most 15 % |  |  |  | not built |
+| bias_loop_margin | stability.bias_pm_deg | at least 45 deg | 83.5 | 83.4 | 83.9 | schematic |
+| cm_loop_margin | stability.cm_pm_deg | at least 45 deg | 64.4 | 65.7 | 64.3 | schematic |
+| startup | startup.quiet_us | at most 200 us |  | 111.6 |  | extracted core |
+| logic_bench | logic.failures | at most 0 |  |  |  | not built |
+| logic_reset | logic.unknown_outputs | at most 0 |  |  |  | not built |
+| flow_violations | flow.violations | at most 0 |  |  |  | not built |
+| flow_setup | flow.setup_slack_ns | at least 0 ns |  |  |  | not built |
+| flow_hold | flow.hold_slack_ns | at least 0 ns |  |  |  | not built |
+| decode_25mv | decode.bit_errors | at most 0 (stretch) | 0 |  |  | extracted core |
+| supply_gain_stretch | supply.gain_db | at most -46 dB (stretch) | -55.0 | -58.1 | -59.1 | extracted core |
+| offset_untrimmed | offset.untrimmed_mv | printed (stretch) | -14.8 to +18.6 (30 samples) |  |  | schematic, offset re-run |
+| decode_mcu_sampling | decode.mcu_errors | at most 0 | 0 | 0 | 0 | extracted core |
+| preset_sets_wake | decode.preset_high | at least 1 | 1 | 1 | 1 | extracted core |
+| quiet_code_in_range | decode.stair_code | at most 29 | 18 | 18 | 18 | extracted core |
+| release_margin | decode.release_mv | at least 0 mV | 2.08 | 1.86 | 3.49 | extracted core |
+| decode_rise | decode.rise_us | printed (stretch) | 2.74 | 2.61 | 3.16 | extracted core |
+| decode_fall | decode.fall_us | printed (stretch) | 7.22 | 8.02 | 5.91 | extracted core |
+| startup_ready | startup.ready_us | printed (stretch) |  | 111.6 |  | extracted core |
+| comparator_edges | comparator.edges_per_crossing | at least 1 and at most 1 | 1 | 1 | 1 | schematic |
+| detector_drain | detector.vd0_ut | printed (stretch) | 1.51 |  |  | extracted core, detector re-run |
+| detector_step | detector.step40_mv | printed (stretch) | 21.4 |  |  | extracted core, detector re-run |
+| filter_q | filter.q | printed (stretch) | 0.697 | 0.704 | 0.691 | extracted core |
+| filter_compression | filter.compression_pct | printed (stretch) | 1.65 | 1.47 | 1.51 | extracted core |
+| offset_hysteresis | offset.hysteresis_mv | printed (stretch) | 5.03 to 6.45 (30 samples) |  |  | schematic, offset re-run |
 
-The integrating capacitors are sized for the drawn core, whose wiring adds
-about 0.3 pF to each integrating node. The schematic filter therefore sits
-above 91 kHz, and a filter bench that simulates the schematic filter
-without that wiring misses the cutoff row. On the core as drawn before the
-supply repair, the smaller capacitors also cost about 1.8 dB of supply
-rejection at 100 kHz, so supply_gain missed its row at every corner. Both
-are open.
-
-The comparator, rebuilt around a hysteresis current switched from its
-output stage, was measured on its own bench. Its figures are listed below.
+The comparator's own bench (schematic) gives the figures below, from the same
+CI run.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| comparator.hysteresis_mv | 5.1 | 4.2 | 5.1 |
-| comparator.release_delay_us (8 mV/us) | 0.342 | 0.355 | 0.334 |
-| comparator.release_delay_slow_us (4 mV/us) | 0.419 | 0.444 | 0.394 |
+| comparator.hysteresis_mv | 5.5 | 4.8 | 5.8 |
+| comparator.release_delay_us (8 mV/us) | 0.345 | 0.387 | 0.308 |
+| comparator.release_delay_slow_us (4 mV/us) | 0.420 | 0.476 | 0.363 |
 
-Over the 30 mismatch samples at tt (offset bench, filter and comparator as
-schematic) the hysteresis runs from 4.35 to 7.63 mV and the trimmed offset
-from -0.68 to +0.62 mV. The decode rows above come from single runs at
-40 mV. The quiet rows on the repaired and drawn receiver come from the CI
-run only, and the open items in signoff/pending say which of them are not
-met yet. The first cut's results
-are in the history of this file. The CPU time of each bench is in
-doc/run_times.rst.
+The 30 mismatch samples trim at codes 3 to 26. The decode timing comes from
+a carrier grid that reads the detector step low and the fall early
+(carrier-grid in signoff/pending, doc/design_failures.rst section 9).
+Runs outside CI (crossings, a longer staircase step, start-up after sleep and
+with a burst) are in doc/design_review.rst section 5 and doc/crossings.rst.
+The CPU time of each bench is in doc/run_times.rst.
 
 ## 4 Use
 
 Two commands set up a fresh machine. The first runs the receiver decoding
 0110 at 40 mV at the typical corner, from the code staircase to the decode
 window, and writes build/demo/decode.png with the RF envelope, the filter
-output and wake. It takes about 50 CPU minutes, most of them in the 20 us of
+output and wake. It takes about 21 CPU minutes, most of them in the 20 us of
 915 MHz carrier. The second runs what CI runs: the measurement tests and the
 whole sign-off.
 
