@@ -2,7 +2,7 @@
 * comparator.sp       comparator thresholds, delay and edges under ripple
 * ==============================================================================
 
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include benches/mcu_input.inc
 
 .param phase     = 0
 .param period    = 62.5n
@@ -53,7 +53,7 @@ Vsense   vdd    vdd_c  0
 Xcomparator vdd_c 0 inp inn en wake pbias comparator
 
 * MCU input load
-Xload    q qn 0 wake vdd vdd 0 sg13g2_dfrbp_1
+Xload    wake vdd 0 mcu_input
 Cload    wake   0      20f
 
 * Tight truncation and current tolerances, because the defaults stopped runs

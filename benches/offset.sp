@@ -2,7 +2,7 @@
 * offset.sp           comparator offset and trim at the filter output
 * ==============================================================================
 
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include benches/mcu_input.inc
 
 * The filter's leaf cells travel inside the core cell, which this bench
 * does not instantiate, so they are included here.
@@ -51,7 +51,7 @@ Xcomparator vdd 0 outp outn enable wake pbias comparator
 Venable  enable 0      {vdd}
 
 * MCU input load
-Xload    q qn 0 wake vdd vdd 0 sg13g2_dfrbp_1
+Xload    wake vdd 0 mcu_input
 Cload    wake   0      20f
 
 Vcode4   code4  0      {vdd}

@@ -122,11 +122,4 @@ Xdut         vdd 0 en iref rfin code4 code3 code2 code1 code0 wake saswur_analog
 Xload        wake load_vdd 0 mcu_input
 Cwake        wake 0 20f
 
-* wake sees only the D input stage of the MCU's sg13g2_dfrbp_1, so that
-* stage stands for the whole flip-flop, with its sizes and its reset high.
-* The other 31 devices cost a fifth of every time point and load wake not.
-.subckt mcu_input d vdd vss
-XP1          data d    vdd  vdd  sg13_lv_pmos  w=420n  l=130n  ng=1  m=1
-XN0          data d    mid  vss  sg13_lv_nmos  w=420n  l=130n  ng=1  m=1
-XN1          mid  vdd  vss  vss  sg13_lv_nmos  w=420n  l=130n  ng=1  m=1
-.ends
+.include benches/mcu_input.inc
