@@ -109,19 +109,14 @@ print transresistance_mohm
 * comparator sleeps through the ramp, because its snap at the trip point
 * stopped the run there with a time step too small. Its input gates draw
 * picoamperes either way.
-alter vdrive ac = 0
-alter itest ac = 0
 alter vcomparator dc = 0
 tran 1u 2.02m
 let vod = v(outp) - v(outn)
 let vin = v(rep) - v(act)
 meas tran vo_lo find vod when vin=-1m cross=1
 meas tran vo_hi find vod when vin=1m cross=1
-meas tran vi_lo find vin when vin=-1m cross=1
-meas tran vi_hi find vin when vin=1m cross=1
-meas tran vod_top max vod
 meas tran vin40 find vin when vod=0.04 cross=1
-let gain_small      = (vo_hi - vo_lo) / (vi_hi - vi_lo)
+let gain_small      = (vo_hi - vo_lo) / 2m
 let compression_pct = 100 * (1 - 0.04 / (gain_small * vin40))
 print gain_small compression_pct
 
