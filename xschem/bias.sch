@@ -59,23 +59,34 @@ C {lab_pin.sym} 1020 -130 0 0 {name=l31 lab=vdd}
 C {lab_pin.sym} 980 -100 0 0 {name=l32 lab=enable}
 C {lab_pin.sym} 1020 -70 0 0 {name=l33 lab=pbias}
 C {lab_pin.sym} 1020 -100 0 0 {name=l34 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1150 -100 0 0 {name=MV l=10u w=6u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {three units, leg current} 1200 -110 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1150 -100 0 0 {name=MV l=10u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {one unit, 10 nA, vref draws no more} 1200 -110 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1170 -130 0 0 {name=l35 lab=vdd}
 C {lab_pin.sym} 1130 -100 0 0 {name=l36 lab=pbias}
 C {lab_pin.sym} 1170 -70 0 0 {name=l37 lab=vref}
 C {lab_pin.sym} 1170 -100 0 0 {name=l38 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1150 40 0 0 {name=MV2 l=2u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {same as the upper shifter, well at vref} 1200 30 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1150 40 0 0 {name=MV2 l=2u w=10.8u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {upper shifter's density, well at vref} 1200 30 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1170 10 0 0 {name=l39 lab=vref}
 C {lab_pin.sym} 1130 40 0 0 {name=l40 lab=vrefshift}
 C {lab_pin.sym} 1170 70 0 0 {name=l41 lab=vrefshift}
 C {lab_pin.sym} 1170 40 0 0 {name=l42 lab=vref}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1150 160 0 0 {name=MV1 l=20u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {one unit of the lower shifter, three times its current density} 1200 150 0 0 0.2 0.2 {}
+T {three in series, three times the lower shifter's density} 1200 150 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1170 130 0 0 {name=l43 lab=vrefshift}
 C {lab_pin.sym} 1130 160 0 0 {name=l44 lab=vrefshift}
-C {lab_pin.sym} 1170 190 0 0 {name=l45 lab=vss}
+C {lab_pin.sym} 1170 190 0 0 {name=l45 lab=vref_stack_upper}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1150 280 0 0 {name=MV1B l=20u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {series, not one 1u/60u, which sits 20% lower in vd0} 1200 270 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1170 250 0 0 {name=l145 lab=vref_stack_upper}
+C {lab_pin.sym} 1130 280 0 0 {name=l146 lab=vrefshift}
+C {lab_pin.sym} 1170 310 0 0 {name=l147 lab=vref_stack_lower}
+C {lab_pin.sym} 1170 280 0 0 {name=l148 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1150 400 0 0 {name=MV1C l=20u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1170 370 0 0 {name=l149 lab=vref_stack_lower}
+C {lab_pin.sym} 1130 400 0 0 {name=l150 lab=vrefshift}
+C {lab_pin.sym} 1170 430 0 0 {name=l151 lab=vss}
+C {lab_pin.sym} 1170 400 0 0 {name=l152 lab=vss}
 C {lab_pin.sym} 1170 160 0 0 {name=l46 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1350 -100 0 0 {name=MIP l=1u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {enable inverter, stacked NMOS against leakage at ff_hot} 1400 -110 0 0 0.2 0.2 {}
