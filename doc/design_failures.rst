@@ -940,3 +940,64 @@ tripped. The comparator now sleeps through the ramp. The same snap stops runs
 where the comparator is part of the figure (the offset bench's ramp and,
 before the revision, one decode run at the fall of wake). The step-time runs
 of section 5 of doc/design_review.rst test the decode benches for it.
+
+12 Power
+========
+
+12.1 Power over its limit with the faster legs
+----------------------------------------------
+
+With the legs at 40 nA and the comparator's tail at 70 nA, the power bench read
+0.703 uW at tt on the extracted core, over the 0.7 uW of the power row. The
+bias-loop OTA's tail was halved from 20 to 10 nA, which brought the power to
+0.694 uW. The bias loop's phase margin stayed at about 83 degrees at every
+corner, and start-up at ss_cold reached quiet after 111.6 us.
+
+12.2 No room for the logic
+--------------------------
+
+That left about 6 nW of the power row for threshold_search, whose flip-flops
+alone leak about 0.5 nW each at the typical Liberty corner. A breakdown by
+block at tt (ammeters in each block's supply, scratch run of the power bench)
+gave 59 nW for the bias, 13 nW for the OTA, 396 nW for the core, 13 nW for the
+DAC and 195 nW for the comparator, and 12 nW for the reference. The bias's vref
+branch carried 30 nA where the reference for the OTA and the CMFB needs no
+more than one mirror unit. It now carries 10 nA, so the bias draws 34 nW and
+the analog part with the reference 0.668 uW (run vrefB_power).
+
+The vref diode must keep three times the current density of the legs' lower
+level shifter. A single 1u/40u device at 15 nA set the replica drain at
+1.26 U_T instead of 1.51 U_T, because the device's threshold depends on its
+length. Three 1u/20u devices in series, each as long as the level shifter's
+fingers, give 1.53 U_T and a 21.5 mV step at 40 mV, as before (detector
+bench at tt, runs vref_det_tt and vref_detB). The higher impedance of vref
+costs about 3 dB of supply rejection, to -52.0, -55.2 and -55.4 dB at tt,
+ss_cold and ff_hot (runs op_step10n, r_supply_ss_cold, r_supply_ff_hot).
+
+12.3 Operating point at iref after the bias change
+--------------------------------------------------
+
+With the new vref branch the staircase of the supply bench lost its
+transient operating point at tt, with NaN at iref at its first point, as in
+section 11.1. With the rail already at full value at that point, Newton
+drives the reference node far above the rail. The transient operating point
+now ramps its sources over its first 100 us. A first step of 10 ns worked as
+well (runs op_ramp2 and op_step10n).
+
+13 Benches and faults
+=====================
+
+13.1 Detector bench probed a net that the extraction drops
+----------------------------------------------------------
+
+The detector bench read the active leg's output as xcore.act, a name that the
+extracted netlist does not have, so its measures failed on the drawn core. The
+bench now probes the net on the core's pin act at its own top level.
+
+13.2 CMFB fault judged on the old extraction
+--------------------------------------------
+
+The planted CMFB fault patches the cmfb schematic, which is part of the drawn
+core. Its build rebuilt the netlists only, so the stability bench simulated
+the unchanged extraction and the fault was not caught. The fault's build is
+now `make cells layout`, which draws and extracts the patched core.
