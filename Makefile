@@ -90,7 +90,7 @@ test: cells layout
 # Recorded runs outside CI
 # ------------------------------------------------------------------------------
 
-.PHONY: startup-burst startup-sleep step-time crossings run-times
+.PHONY: startup-burst startup-sleep step-time crossings run-times plots
 
 # Start-up at slow and cold with a 40 mV burst 200 us after enable.
 startup-burst: cells layout
@@ -124,3 +124,11 @@ crossings: cells layout
 # CPU time of every run of the last whole sign-off run, for doc/run_times.rst.
 run-times:
 	python3 benches/run_times.py build/signoff/saswur/spec doc/bench_times.rst
+
+# Datasheet curves: the filter response at the three corners and the core.
+FILTER_PLOT := build/records/filter_plot/spec/filter
+
+plots: cells layout doc/core_layout.png
+	signoff sim signoff/saswur.toml filter --corner tt,ss_cold,ff_hot --out build/records/filter_plot
+	python3 benches/plot_filter.py doc/filter_response.png \
+	    $(FILTER_PLOT)/tt $(FILTER_PLOT)/ss_cold $(FILTER_PLOT)/ff_hot

@@ -86,6 +86,12 @@ let gain_db    = db(hmag[0])
 let q          = h90
 print cutoff_khz gain_db q
 
+* response for the datasheet's plot
+let gain_response_db = db(hmag)
+set wr_singlescale
+set wr_vecnames
+wrdata filter_response.dat gain_response_db hph
+
 * ------------------------------------------------------------------------------
 * Transresistance at the outputs
 * ------------------------------------------------------------------------------
