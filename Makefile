@@ -4,6 +4,7 @@
 
 export PDK_ROOT ?= /opt/pdk
 export PDK      := ihp-sg13g2
+FLOW_HOME       ?= /opt/orfs/flow
 
 XSCHEMRC  := xschem/xschemrc
 SCHEMATIC := $(wildcard xschem/*.sch)
@@ -66,6 +67,32 @@ build/layout/core_pex.spice: build/layout/core.gds build/cells/core.spice layout
 doc/core_layout.png: build/layout/core.gds layout/picture.py
 	python3 layout/picture.py $< $@
 
+# ------------------------------------------------------------------------------
+# Logic flow
+# ------------------------------------------------------------------------------
+
+.PHONY: flow
+
+FLOW_WORK    := build/flow
+FLOW_RESULTS := $(FLOW_WORK)/results/ihp-sg13g2/threshold_search/base
+FLOW_SOURCES := rtl/threshold_search.sv $(wildcard flow/*)
+
+flow: $(FLOW_RESULTS)/6_final.odb
+
+# The stock flow keeps stale stages of an earlier run, so each run starts
+# from an empty folder. Two threads keep it beside the benches.
+$(FLOW_RESULTS)/6_final.odb: $(FLOW_SOURCES)
+	rm -rf $(FLOW_WORK) && mkdir -p $(FLOW_WORK)
+	/usr/bin/time -f "flow user %U s, system %S s, wall %e s" -o $(FLOW_WORK)/time.log \
+	    $(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/flow/config.mk \
+	    WORK_HOME=$(CURDIR)/$(FLOW_WORK) SASWUR_ROOT=$(CURDIR) NUM_CORES=2 \
+	    finish drc > $(FLOW_WORK)/flow.log 2>&1 \
+	    || { tail -n 20 $(FLOW_WORK)/flow.log; exit 1; }
+	@cat $(FLOW_WORK)/time.log
+
+doc/logic_layout.png: $(FLOW_RESULTS)/6_final.odb layout/picture.py
+	python3 layout/picture.py $(FLOW_RESULTS)/6_final.gds $@
+
 clean:
 	rm -rf build
 
@@ -79,7 +106,7 @@ demo: cells
 	signoff sim signoff/saswur.toml decode --corner tt --at rf_mv=40
 	python3 benches/plot.py build/signoff/saswur.sim.decode build/demo/decode.png
 
-test: cells layout
+test: cells layout flow
 	python3 -m pytest -q tests
 	signoff run signoff/core.toml; core=$$?; \
 	signoff run signoff/saswur.toml; status=$$?; \

@@ -19,7 +19,6 @@ let drawn = -v(vdd) * i(vsupply)
 meas tran supply_power avg drawn from=20u to=30u
 let analog_uw = supply_power * 1e6
 echo "analog_uw = $&analog_uw"
-echo "total_uw = $&analog_uw"
 
 * CPU time of this run
 shell python3 $ROOT/benches/cpu_time.py
