@@ -940,3 +940,42 @@ tripped. The comparator now sleeps through the ramp. The same snap stops runs
 where the comparator is part of the figure (the offset bench's ramp and,
 before the revision, one decode run at the fall of wake). The step-time runs
 of section 5 of doc/design_review.rst test the decode benches for it.
+
+12 Threshold search flow
+========================
+
+12.1 Routed logic over its power share
+--------------------------------------
+
+The power row allows the logic about 25 nW beside the analog blocks. The
+routed threshold_search draws 92.22 nW at the typical Liberty with clk
+running and every other input still, and the power bench's run power_1 at tt
+printed a total of 0.7859 uW against 0.7 uW. The 26 flip-flops draw 53.15 nW,
+mostly the internal power of their clock pins on every clock, and the gates
+outside the registers and the clock tree leak 28.71 nW. Three flow runs
+with the same RTL and different flow settings gave the figures below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 20
+
+   * - Flow run
+     - Logic, nW
+   * - tree builder's own buffers (sg13g2_buf_4), 100 um between buffers
+     - 97.18
+   * - sg13g2_buf_1 and sg13g2_buf_2 only, 200 um between buffers
+     - 92.22
+   * - as the second, at 70 % utilisation
+     - 92.34
+
+The second run's settings were kept. What remains is set by the register
+count and the decoding logic, and is still open.
+
+12.2 Density rules on a lone block
+----------------------------------
+
+The flow's KLayout check with the kit's minimal deck reports 15 items on the
+routed block, each a global density or an 800 um window coverage of one
+layer. The flow's metal fill (USE_FILL) removed the two top metal items and
+left 13. Density is the chip's after its fill, so the flow bench counts
+these items apart from the violations and prints them.

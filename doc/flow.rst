@@ -1,0 +1,253 @@
+.. ==============================================================================
+.. flow.rst            routed threshold search logic
+.. ==============================================================================
+
+===============================
+threshold_search place and route
+===============================
+
+1 Flow
+======
+
+threshold_search (rtl/threshold_search.sv) goes through the stock
+OpenROAD-flow-scripts flow of the kit's sg13g2_stdcell library, from Yosys
+synthesis to a routed and filled GDS. `make flow` runs it into build/flow with
+two threads. The settings in flow/config.mk that differ from the platform's
+defaults are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 25 45
+
+   * - Setting
+     - Value
+     - Reason
+   * - CORNERS
+     - slow fast
+     - repair sees the slow Liberty (1.08 V, 125 C) and the fast one (1.32 V, -40 C) together
+   * - HOLD_SLACK_MARGIN
+     - 0.1 ns
+     - hold repair keeps a margin at the fast Liberty
+   * - CORE_UTILIZATION
+     - 50 %
+     - keeps the fill share small
+   * - FILL_CELLS
+     - sg13g2_fill_1 sg13g2_fill_2
+     - the stock list adds decap cells that leak about 60 pW/um2
+   * - CTS_CLUSTER_SIZE
+     - 8
+     - Liberty's fanout limit of 8 holds on the clock tree too
+   * - CTS_BUF_DISTANCE
+     - 200 um
+     - longer than the block, so no buffer is added for wire length alone
+   * - CTS_BUF_LIST
+     - sg13g2_buf_1 sg13g2_buf_2
+     - a 32.768 kHz tree needs no drive, and sg13g2_buf_4 draws more
+   * - MAKE_TRACKS
+     - flow/tracks.tcl
+     - tracks at 0.48 um in x and 0.42 um in y on Metal1 to Metal5, the cells' own grid
+   * - FASTROUTE_TCL
+     - flow/fastroute.tcl
+     - a layer adjustment of 0.3 on the routing layers
+   * - ABC_AREA
+     - 1
+     - every path idles at 32.768 kHz, so mapping aims at area and leakage
+   * - SYNTH_HDL_FRONTEND
+     - slang
+     - reads the SystemVerilog source
+
+The platform's own tracks miss the cells' grid. Besides `finish`, the
+target runs the flow's KLayout check with the kit's minimal rule deck.
+
+2 Constraints
+=============
+
+flow/constraint.sdc holds two clocks. clk is the 32.768 kHz input and clocks
+every register but two. wake clocks the two edge-capture flip-flops of the
+listening window. Their inputs are tied high, so no path starts and ends on
+wake. Every delay carries a derate of 5 % early and late on cells and on
+nets. The ports are constrained as listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Port or path
+     - Constraint
+   * - rst_n
+     - input delay against clk, 0 to 20 % of the period, so its recovery and removal are checked
+   * - code, done, fail
+     - output delay against clk, 0 to 20 % of the period, 10 fF load
+   * - en, cal
+     - asynchronous, at most 10 ns to their synchronisers, no hold check
+   * - wake to clk
+     - at most 10 ns from wake and the capture flip-flops to the synchroniser, no hold check
+   * - clk to wake
+     - at most 10 ns from the window register to the capture flip-flops' clear, no removal check
+
+Every input is driven by sg13g2_buf_4. The bound of 10 ns replaces a
+false path on each crossing, so every path between the two clocks and from
+the asynchronous inputs stays timed. Hold and removal across the crossings
+are not checked, because the synchronisers take any phase.
+
+3 Results
+=========
+
+The flow bench (benches/flow.py) reads the flow's reports and times the
+routed netlist with OpenSTA on the flow's own parasitic extraction (OpenRCX),
+once at the slow and once at the fast Liberty, with the constraints above.
+The figures below are from the run flow_2 of `signoff sim
+signoff/saswur.toml flow`, on the routed layout of the flow run of this
+revision.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Figure
+     - Limit
+     - Slow
+     - Fast
+     - Worst
+   * - flow.violations
+     - at most 0
+     -
+     -
+     - 0
+   * - flow.setup_slack_ns
+     - at least 0
+     - 9.2545
+     - 9.7024
+     - 9.2545
+   * - flow.hold_slack_ns
+     - at least 0
+     - 0.2647
+     - 0.1125
+     - 0.1125
+
+The violations add the detailed router's last count, the antenna check's net
+and pin violations and the layout rules of the KLayout check, and each of
+the three is 0. The worst setup slack is that of the 10 ns bound on the
+crossings, and the worst hold slack is a register-to-register path of the
+en synchroniser.
+
+The KLayout check also reports 15 items of global density and of density
+in an 800 um window, one for each layer that has such a rule. They are judged on
+the chip after its fill, not on a block of 116 um, and the bench prints them
+apart as flow.density_items. The flow's metal fill (USE_FILL) was tried and
+left 13 of them.
+
+The routed block is 116.2 um square, with a core of 6,401 um2 holding
+299 cells at 55 % utilisation. It is shown below. The picture is written by
+`make doc/logic_layout.png` with layout/picture.py from the flow's GDS.
+
+.. image:: logic_layout.png
+   :width: 50%
+
+4 Power
+=======
+
+The power bench's post script (benches/power_total.py) and the flow bench
+read the routed database with OpenSTA at the typical Liberty (1.2 V, 25 C)
+on the same parasitics. In the listening state clk runs at 32.768 kHz and
+every other input is still, with wake low and the capture flip-flops held
+clear. The routed logic then draws 92.22 nW, as follows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Group
+     - Internal, nW
+     - Switching, nW
+     - Leakage, nW
+   * - Registers
+     - 40.57
+     - 0
+     - 12.58
+   * - Combinational gates
+     - 0
+     - 0
+     - 28.71
+   * - Clock tree
+     - 3.28
+     - 6.18
+     - 0.91
+
+Leakage and power by cell type are listed below, largest first. The fill
+cells hold no devices and draw nothing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 20 20
+
+   * - Cell
+     - Count
+     - Leakage, nW
+     - Power, nW
+   * - sg13g2_dfrbpq_1
+     - 26
+     - 12.58
+     - 53.15
+   * - sg13g2_buf_2
+     - 11
+     - 2.00
+     - 11.46
+   * - sg13g2_nand2_1
+     - 59
+     - 4.78
+     - 4.78
+   * - sg13g2_o21ai_1
+     - 26
+     - 3.26
+     - 3.26
+   * - sg13g2_inv_1
+     - 38
+     - 2.47
+     - 2.47
+   * - sg13g2_nor2_1
+     - 29
+     - 2.43
+     - 2.43
+   * - sg13g2_a21oi_1
+     - 20
+     - 2.23
+     - 2.23
+   * - sg13g2_nand2_2
+     - 11
+     - 2.21
+     - 2.21
+   * - sg13g2_buf_1
+     - 17
+     - 1.90
+     - 1.90
+   * - 21 other types
+     - 62
+     - 8.35
+     - 8.35
+   * - sg13g2_fill_1, sg13g2_fill_2
+     - 851
+     - 0
+     - 0
+
+The 26 flip-flops take 58 % of the power. Most of it is the internal power
+of their clock pins, which is paid on every clock while the state does not
+change, and the rest is their leakage. The gates outside the registers and
+the clock tree leak more than the flip-flops. Five of the eleven
+sg13g2_buf_2 form the tree of clk, and the other six the tree of wake, which
+only leaks while wake is still.
+
+The receiver's power row allows the logic about 25 nW beside the analog
+blocks, so the routed logic misses its share by a factor of 3.7, and the
+power row is missed with it (doc/design_failures.rst section 12.1). Only a
+smaller or gated register set and less decoding logic can close it, because
+the flow's own choices move the total by a few nW. The flow's final report
+prints a higher power than the figures above, because it gives every input an
+activity of 0.1 and takes wake as a clock.
+
+5 Run time
+==========
+
+The flow takes about two CPU minutes, most of it in the detailed router,
+and the two scripts that read the routed logic take about 2.5 CPU seconds
+together. The times are in doc/run_times.rst section 6.
