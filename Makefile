@@ -70,6 +70,29 @@ clean:
 	rm -rf build
 
 # ------------------------------------------------------------------------------
+# Chain model
+# ------------------------------------------------------------------------------
+
+.PHONY: model
+
+MODEL_SOURCES := model/model_parameters.sv model/interferer.sv model/detector.sv \
+                 model/noise.sv model/biquad.sv model/ripple.sv model/comparator.sv \
+                 model/saswur_chain.sv model/chain_bench.sv
+
+model: build/model/chain.vvp build/model/chain
+
+build/model/chain.vvp: $(MODEL_SOURCES)
+	@mkdir -p build/model
+	iverilog -g2012 -o $@ $(MODEL_SOURCES)
+
+# Blocking assignments in the clocked blocks are locals of one step only.
+build/model/chain: $(MODEL_SOURCES)
+	@mkdir -p build/model
+	verilator --binary --timing -Wall -Wno-DECLFILENAME -Wno-UNUSEDSIGNAL \
+	    -Wno-BLKSEQ -Wno-ZERODLY --top-module chain_bench \
+	    -Mdir build/model/verilator -o ../chain $(MODEL_SOURCES) > build/model/verilator.log
+
+# ------------------------------------------------------------------------------
 # Demonstration, tests and sign-off
 # ------------------------------------------------------------------------------
 
