@@ -93,6 +93,30 @@ build/model/chain: $(MODEL_SOURCES)
 	    -Mdir build/model/verilator -o ../chain $(MODEL_SOURCES) > build/model/verilator.log
 
 # ------------------------------------------------------------------------------
+# Threshold search
+# ------------------------------------------------------------------------------
+
+.PHONY: logic
+
+CHAIN_SOURCES := $(filter-out model/chain_bench.sv,$(MODEL_SOURCES))
+LOGIC_SOURCES := rtl/threshold_search.sv
+
+logic: build/logic/logic_bench build/logic/reset_test.vvp
+
+# The C++ is compiled at -O0, which halves the bench's CPU time against the
+# default, because the build takes longer than all of its runs.
+build/logic/logic_bench: $(CHAIN_SOURCES) $(LOGIC_SOURCES) tb/logic_bench.sv
+	@mkdir -p build/logic
+	verilator --lint-only -Wall $(LOGIC_SOURCES) > build/logic/lint.log
+	verilator --binary --timing -Wno-TIMESCALEMOD -Wno-ZERODLY --top-module logic_bench \
+	    -MAKEFLAGS "OPT_FAST=-O0 OPT_SLOW=-O0 OPT_GLOBAL=-O0" \
+	    -Mdir build/logic/verilator -o ../logic_bench $^ > build/logic/verilator.log
+
+build/logic/reset_test.vvp: $(LOGIC_SOURCES) tb/reset_test.sv
+	@mkdir -p build/logic
+	iverilog -g2012 -o $@ tb/reset_test.sv $(LOGIC_SOURCES)
+
+# ------------------------------------------------------------------------------
 # Demonstration, tests and sign-off
 # ------------------------------------------------------------------------------
 
