@@ -940,3 +940,30 @@ tripped. The comparator now sleeps through the ramp. The same snap stops runs
 where the comparator is part of the figure (the offset bench's ramp and,
 before the revision, one decode run at the fall of wake). The step-time runs
 of section 5 of doc/design_review.rst test the decode benches for it.
+
+12 Threshold search
+===================
+
+12.1 Search one code low with model noise
+-----------------------------------------
+
+In the logic bench's typical case, with the model's 0.9 mV rms of noise on
+and the RF-off level half a code from the release, the search found code 19
+where the lowest quiet code plus two is 20, and the release sat 1.99 mV above
+the RF-off level (run build/work/logic_first, model, seed 1). Over seeds 1 to
+8 the same case landed one code low 6 times, with the release 2.19 to
+2.59 mV up. With the RF-off level 0.25 mV under the release, the largest
+code that is not quiet sits 1.25 mV above it, and all 8 seeds found 20.
+These seed runs were made with the bench's binary outside signoff.
+
+The largest code that is not quiet releases wake on a noise dip during
+blanking, helped by the approach step's own dip of about 0.3 mV. Without
+noise the search stays right until that code is within 0.35 mV of the
+release and lands low at 0.25 mV. After the release, the 5.5 mV hysteresis
+holds wake low through listening, so every repeat is quiet and the 8 repeats
+do not reject the code. They reject only codes that trip again, which the
+hysteresis makes rare.
+
+No fix has been made. The search's rules judge a code by its release alone,
+so a noise dip anywhere in blanking counts as quiet. A fix needs a change to
+those rules, for example a third code of margin, and none has been tried.
