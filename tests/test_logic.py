@@ -143,3 +143,18 @@ def test_reset_test_sees_unreset_code(tmp_path):
     result = subprocess.run(["vvp", "-n", str(build)], cwd=copy, capture_output=True,
                             text=True, timeout=120, check=True)
     assert logic.parse_reset(result.stdout)["unknown_outputs"] > 0
+
+
+def test_missing_simulator_fails(tmp_path):
+    copy = patched_copy(tmp_path, "logic_no_reset.patch")
+    tools = tmp_path / "tools"
+    tools.mkdir()
+    for tool in ("make", "sh", "cat", "mkdir"):
+        found = shutil.which(tool)
+        if found:
+            (tools / tool).symlink_to(found)
+    result = subprocess.run([sys.executable, "benches/logic.py", "--case", "noiseless"],
+                            cwd=copy, capture_output=True, text=True, timeout=120,
+                            env={"PATH": str(tools)})
+    assert result.returncode != 0
+    assert "failures =" not in result.stdout
