@@ -103,8 +103,8 @@ LOGIC_SOURCES := rtl/threshold_search.sv
 
 logic: build/logic/logic_bench build/logic/reset_test.vvp
 
-# The C++ is compiled at -O0, which halves the bench's CPU time against the
-# default, because the build takes longer than all of its runs.
+# The C++ is compiled at -O0, which saves about a third of the bench's CPU
+# time, because the build takes longer than all of its runs.
 build/logic/logic_bench: $(CHAIN_SOURCES) $(LOGIC_SOURCES) tb/logic_bench.sv
 	@mkdir -p build/logic
 	verilator --lint-only -Wall $(LOGIC_SOURCES) > build/logic/lint.log

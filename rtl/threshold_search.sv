@@ -26,7 +26,7 @@ module threshold_search (
     localparam logic [2:0] IDLE       = 3'd6;
     localparam logic [2:0] FINAL      = 3'd7;
 
-    // phases of one repeat, 1 to 7; listening is phase[2]
+    // phases of one repeat, listening while phase[2] is high
     localparam logic [2:0] PRESET     = 3'd1;
     localparam logic [2:0] APPROACH   = 3'd2;
     localparam logic [2:0] BLANK      = 3'd3;
