@@ -239,7 +239,7 @@ only leaks while wake is still.
 
 The receiver's power row allows the logic about 25 nW beside the analog
 blocks, so the routed logic misses its share by a factor of 3.7, and the
-power row is missed with it (doc/design_failures.rst section 12.1). Only a
+power row is missed with it (doc/design_failures.rst section 13.1). Only a
 smaller or gated register set and less decoding logic can close it, because
 the flow's own choices move the total by a few nW. The flow's final report
 prints a higher power than the figures above, because it gives every input an
