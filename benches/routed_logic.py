@@ -20,7 +20,8 @@ LIBERTY = {
     "typical": "sg13g2_stdcell_typ_1p20V_25C.lib",
 }
 
-# Each OpenSTA run is bounded by its own work, a few thousand cells at most.
+# A run takes about a second, so a hung tool fails the bench long before
+# signoff's own time-out.
 TOOL_TIMEOUT_S = 300
 
 NUMBER = r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)"

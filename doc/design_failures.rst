@@ -976,7 +976,7 @@ those rules, for example a third code of margin, and none has been tried.
 
 The power row allows the logic about 25 nW beside the analog blocks. The
 routed threshold_search draws 92.22 nW at the typical Liberty with clk
-running and every other input still, and the power bench's run power_1 at tt
+running and every other input still, and the power bench's run power_2 at tt
 printed a total of 0.7859 uW against 0.7 uW. The 26 flip-flops draw 53.15 nW,
 mostly the internal power of their clock pins on every clock, and the gates
 outside the registers and the clock tree leak 28.71 nW. Three flow runs

@@ -2,9 +2,9 @@
 .. flow.rst            routed threshold search logic
 .. ==============================================================================
 
-===============================
+================================
 threshold_search place and route
-===============================
+================================
 
 1 Flow
 ======
@@ -30,7 +30,7 @@ defaults are listed below.
      - hold repair keeps a margin at the fast Liberty
    * - CORE_UTILIZATION
      - 50 %
-     - keeps the fill share small
+     - 70 % drew no less power and took longer to route
    * - FILL_CELLS
      - sg13g2_fill_1 sg13g2_fill_2
      - the stock list adds decap cells that leak about 60 pW/um2
@@ -96,7 +96,7 @@ are not checked, because the synchronisers take any phase.
 The flow bench (benches/flow.py) reads the flow's reports and times the
 routed netlist with OpenSTA on the flow's own parasitic extraction (OpenRCX),
 once at the slow and once at the fast Liberty, with the constraints above.
-The figures below are from the run flow_2 of `signoff sim
+The figures below are from the run flow_3 of `signoff sim
 signoff/saswur.toml flow`, on the routed layout of the flow run of this
 revision.
 
@@ -132,10 +132,10 @@ crossings, and the worst hold slack is a register-to-register path of the
 en synchroniser.
 
 The KLayout check also reports 15 items of global density and of density
-in an 800 um window, one for each layer that has such a rule. They are judged on
-the chip after its fill, not on a block of 116 um, and the bench prints them
-apart as flow.density_items. The flow's metal fill (USE_FILL) was tried and
-left 13 of them.
+in an 800 um window, one for each layer that has such a rule. They are
+judged on the chip after its fill, not on a lone block, and the bench prints
+them apart as flow.density_items. The flow's metal fill (USE_FILL) was tried
+and left 13 of them.
 
 The routed block is 116.2 um square, with a core of 6,401 um2 holding
 299 cells at 55 % utilisation. It is shown below. The picture is written by
@@ -148,10 +148,11 @@ The routed block is 116.2 um square, with a core of 6,401 um2 holding
 =======
 
 The power bench's post script (benches/power_total.py) and the flow bench
-read the routed database with OpenSTA at the typical Liberty (1.2 V, 25 C)
-on the same parasitics. In the listening state clk runs at 32.768 kHz and
-every other input is still, with wake low and the capture flip-flops held
-clear. The routed logic then draws 92.22 nW, as follows.
+read the routed database with OpenROAD's OpenSTA at the typical Liberty
+(1.2 V, 25 C) on the same parasitics. The power row is taken at 27 C, and
+this Liberty is the nearest view. In the listening state clk runs at
+32.768 kHz and every other input is still, with wake low and the capture
+flip-flops held clear. The routed logic then draws 92.22 nW, as follows.
 
 .. list-table::
    :header-rows: 1
@@ -165,7 +166,7 @@ clear. The routed logic then draws 92.22 nW, as follows.
      - 40.57
      - 0
      - 12.58
-   * - Combinational gates
+   * - Other cells
      - 0
      - 0
      - 28.71
@@ -232,22 +233,23 @@ cells hold no devices and draw nothing.
 
 The 26 flip-flops take 58 % of the power. Most of it is the internal power
 of their clock pins, which is paid on every clock while the state does not
-change, and the rest is their leakage. The gates outside the registers and
-the clock tree leak more than the flip-flops. Five of the eleven
+change, and the rest is their leakage. The other cells, which are the gates,
+the port buffers and the tree of wake, leak more than the flip-flops. Five of the eleven
 sg13g2_buf_2 form the tree of clk, and the other six the tree of wake, which
 only leaks while wake is still.
 
 The receiver's power row allows the logic about 25 nW beside the analog
 blocks, so the routed logic misses its share by a factor of 3.7, and the
-power row is missed with it (doc/design_failures.rst section 13.1). Only a
-smaller or gated register set and less decoding logic can close it, because
-the flow's own choices move the total by a few nW. The flow's final report
+power row is missed with it (doc/design_failures.rst section 13.1). The
+flow's own choices move the total by a few nW. The logic's leakage alone is
+42.20 nW, so a gated clock would not close it either, and the register set
+and the decoding logic must shrink as well. The flow's final report
 prints a higher power than the figures above, because it gives every input an
 activity of 0.1 and takes wake as a clock.
 
 5 Run time
 ==========
 
-The flow takes about two CPU minutes, most of it in the detailed router,
+The flow takes two to three CPU minutes, most of it in the detailed router,
 and the two scripts that read the routed logic take about 2.5 CPU seconds
 together. The times are in doc/run_times.rst section 6.
