@@ -27,7 +27,7 @@ export CORE_UTILIZATION = 50
 export PLACE_DENSITY    = 0.65
 
 # The stock list ends with decap cells, which leak about 60 pW/um2 and
-# would outdraw the receiver's whole analog part in a block this size.
+# would take most of the receiver's power row in a block this size.
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 
 # ------------------------------------------------------------------------------
@@ -54,6 +54,7 @@ export FASTROUTE_TCL = $(SASWUR_ROOT)/flow/fastroute.tcl
 # ------------------------------------------------------------------------------
 
 # The 32.768 kHz period leaves every path idle, so mapping aims at area,
-# which is leakage here.
+# which is leakage here. The platform reads the period only from a number
+# in the SDC, which names it by a variable, so it is given here in ps.
 export ABC_AREA               = 1
 export ABC_CLOCK_PERIOD_IN_PS = 30517578
