@@ -948,22 +948,47 @@ of section 5 of doc/design_review.rst test the decode benches for it.
 -----------------------------------------
 
 In the logic bench's typical case, with the model's 0.9 mV rms of noise on
-and the RF-off level half a code from the release, the search found code 19
-where the lowest quiet code plus two is 20, and the release sat 1.99 mV above
-the RF-off level (run build/work/logic_first, model, seed 1). Over seeds 1 to
-8 the same case landed one code low 6 times, with the release 2.19 to
-2.59 mV up. With the RF-off level 0.25 mV under the release, the largest
-code that is not quiet sits 1.25 mV above it, and all 8 seeds found 20.
-These seed runs were made with the bench's binary outside signoff.
+and the offset at -0.5 mV, the search found code 19 where the lowest quiet
+code plus two is 20. The release sat 2.24 mV above the RF-off level against
+3 to 4.5 mV (run build/work/logic_final, model, seed 1).
 
-The largest code that is not quiet releases wake on a noise dip during
-blanking, helped by the approach step's own dip of about 0.3 mV. Without
-noise the search stays right until that code is within 0.35 mV of the
-release and lands low at 0.25 mV. After the release, the 5.5 mV hysteresis
-holds wake low through listening, so every repeat is quiet and the 8 repeats
-do not reject the code. They reject only codes that trip again, which the
-hysteresis makes rare.
+The largest code that is not quiet sits 0.75 mV above the release there. It
+releases wake on a noise dip during blanking, helped by the approach step's
+own dip of about 0.3 mV. Without noise the search stays right until that code
+is within 0.35 mV of the release and lands low at 0.25 mV. After the release,
+the 5.5 mV hysteresis holds wake low through listening, so the repeats reject
+such a code only when one of them misses the dip.
 
-No fix has been made. The search's rules judge a code by its release alone,
-so a noise dip anywhere in blanking counts as quiet. A fix needs a change to
-those rules, for example a third code of margin, and none has been tried.
+Three versions of the search were run on seeds 1 to 8, at the offset of the
+typical case and at 0 mV, where the largest code that is not quiet sits
+1.25 mV above the release. The right code is 20 in both. The table below
+gives the codes found. The two changed versions were scratch copies of
+rtl/threshold_search.sv run with the bench outside signoff, and neither is
+in the design.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Search
+     - Offset -0.5 mV
+     - Offset 0 mV
+   * - 8 repeats, two codes of margin
+     - 19 six times, 20 twice
+     - 20 every time
+   * - 8 repeats, three codes of margin
+     - 20 six times, 21 twice
+     - 21 every time
+   * - 16 repeats, two codes of margin
+     - 19 once, 20 seven times
+     - 20 every time
+   * - 32 repeats, two codes of margin
+     - 20 every time
+     - 20 every time
+
+By the model's levels, code 19 puts the release 2.25 mV above the RF-off
+level at -0.5 mV, and code 21 puts it 4.75 mV above at 0 mV, so a third code
+of margin moves the spread instead of closing it. 32 repeats found the right
+code in all 16 runs. They need a counter of 5 bits, two flip-flops more, and
+stretch the longest search from 287 to 1,127 clocks (34 ms). The
+search keeps 8 repeats until the architecture changes, and this is still
+open.

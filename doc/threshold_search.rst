@@ -155,8 +155,8 @@ again after a change of about 20 C.
 The logic bench runs threshold_search beside the chain model in Verilator,
 one case a run, at fixed seed 1, and the reset test runs it alone in Icarus
 Verilog. The figures below come from the model, in the run
-build/work/logic_first of the logic bench. The release is taken from the
-model's mean filter output over 8 clocks after done, and the clocks are
+build/work/logic_final of the logic bench. The release is taken from the
+model's mean filter output over 32 clocks after done, and the clocks are
 counted from the rise of cal to done.
 
 .. list-table::
@@ -171,7 +171,7 @@ counted from the rise of cal to done.
    * - typical, noise on
      - 18
      - 19
-     - 1.99
+     - 2.24
      - 238
      - fails, one code low
    * - typical, no noise
@@ -226,4 +226,4 @@ toggled, and found no unknown output.
 With model noise on, the search lands one code low when the largest code
 that is not quiet sits within about 1 mV of the release. Such a code releases
 wake on a noise dip during blanking, and the hysteresis then holds wake low
-through listening, so all 8 repeats call it quiet. This is still open.
+through listening, so all 8 repeats can call it quiet. This is still open.
