@@ -223,7 +223,8 @@ kept. All of these pass. The reset test made 1863 checks of the outputs during
 reset and at every clock after it, with the inputs held low, held high and
 toggled, and found no unknown output.
 
-With model noise on, the search lands one code low when the largest code
-that is not quiet sits within about 1 mV of the release. Such a code releases
+With model noise on, the search landed one code low in 6 of 8 seeds when the
+largest code that is not quiet sat 0.75 mV above the release, and in none at
+1.25 mV. Such a code releases
 wake on a noise dip during blanking, and the hysteresis then holds wake low
 through listening, so all 8 repeats can call it quiet. This is still open.
