@@ -4,6 +4,7 @@
 
 export PDK_ROOT ?= /opt/pdk
 export PDK      := ihp-sg13g2
+FLOW_HOME       ?= /opt/orfs/flow
 
 XSCHEMRC  := xschem/xschemrc
 SCHEMATIC := $(wildcard xschem/*.sch)
@@ -66,8 +67,81 @@ build/layout/core_pex.spice: build/layout/core.gds build/cells/core.spice layout
 doc/core_layout.png: build/layout/core.gds layout/picture.py
 	python3 layout/picture.py $< $@
 
+# ------------------------------------------------------------------------------
+# Logic flow
+# ------------------------------------------------------------------------------
+
+.PHONY: flow
+
+FLOW_WORK    := build/flow
+FLOW_RESULTS := $(FLOW_WORK)/results/ihp-sg13g2/threshold_search/base
+FLOW_SOURCES := rtl/threshold_search.sv $(wildcard flow/*)
+
+flow: $(FLOW_RESULTS)/6_final.odb
+
+# The stock flow keeps stale stages of an earlier run, so each run starts
+# from an empty folder. Two threads keep it beside the benches.
+$(FLOW_RESULTS)/6_final.odb: $(FLOW_SOURCES)
+	rm -rf $(FLOW_WORK) && mkdir -p $(FLOW_WORK)
+	/usr/bin/time -f "flow user %U s, system %S s, wall %e s" -o $(FLOW_WORK)/time.log \
+	    $(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/flow/config.mk \
+	    WORK_HOME=$(CURDIR)/$(FLOW_WORK) SASWUR_ROOT=$(CURDIR) NUM_CORES=2 \
+	    finish drc > $(FLOW_WORK)/flow.log 2>&1 \
+	    || { tail -n 20 $(FLOW_WORK)/flow.log; exit 1; }
+	@cat $(FLOW_WORK)/time.log
+
+doc/logic_layout.png: $(FLOW_RESULTS)/6_final.odb layout/picture.py
+	python3 layout/picture.py $(FLOW_RESULTS)/6_final.gds $@
+
 clean:
 	rm -rf build
+
+# ------------------------------------------------------------------------------
+# Chain model
+# ------------------------------------------------------------------------------
+
+.PHONY: model
+
+MODEL_SOURCES := model/model_parameters.sv model/interferer.sv model/detector.sv \
+                 model/noise.sv model/biquad.sv model/ripple.sv model/comparator.sv \
+                 model/saswur_chain.sv model/chain_bench.sv
+
+model: build/model/chain.vvp build/model/chain
+
+build/model/chain.vvp: $(MODEL_SOURCES)
+	@mkdir -p build/model
+	iverilog -g2012 -o $@ $(MODEL_SOURCES)
+
+# Blocking assignments in the clocked blocks are locals of one step only.
+build/model/chain: $(MODEL_SOURCES)
+	@mkdir -p build/model
+	verilator --binary --timing -Wall -Wno-DECLFILENAME -Wno-UNUSEDSIGNAL \
+	    -Wno-BLKSEQ -Wno-ZERODLY --top-module chain_bench \
+	    -Mdir build/model/verilator -o ../chain $(MODEL_SOURCES) > build/model/verilator.log
+
+# ------------------------------------------------------------------------------
+# Threshold search
+# ------------------------------------------------------------------------------
+
+.PHONY: logic
+
+CHAIN_SOURCES := $(filter-out model/chain_bench.sv,$(MODEL_SOURCES))
+LOGIC_SOURCES := rtl/threshold_search.sv
+
+logic: build/logic/logic_bench build/logic/reset_test.vvp
+
+# The C++ is compiled at -O0, which saves about a third of the bench's CPU
+# time, because the build takes longer than all of its runs.
+build/logic/logic_bench: $(CHAIN_SOURCES) $(LOGIC_SOURCES) tb/logic_bench.sv
+	@mkdir -p build/logic
+	verilator --lint-only -Wall $(LOGIC_SOURCES) > build/logic/lint.log
+	verilator --binary --timing -Wno-TIMESCALEMOD -Wno-ZERODLY --top-module logic_bench \
+	    -MAKEFLAGS "OPT_FAST=-O0 OPT_SLOW=-O0 OPT_GLOBAL=-O0" \
+	    -Mdir build/logic/verilator -o ../logic_bench $^ > build/logic/verilator.log
+
+build/logic/reset_test.vvp: $(LOGIC_SOURCES) tb/reset_test.sv
+	@mkdir -p build/logic
+	iverilog -g2012 -o $@ tb/reset_test.sv $(LOGIC_SOURCES)
 
 # ------------------------------------------------------------------------------
 # Demonstration, tests and sign-off
@@ -79,7 +153,7 @@ demo: cells
 	signoff sim signoff/saswur.toml decode --corner tt --at rf_mv=40
 	python3 benches/plot.py build/signoff/saswur.sim.decode build/demo/decode.png
 
-test: cells layout
+test: cells layout flow
 	python3 -m pytest -q tests
 	signoff run signoff/core.toml; core=$$?; \
 	signoff run signoff/saswur.toml; status=$$?; \

@@ -941,10 +941,101 @@ where the comparator is part of the figure (the offset bench's ramp and,
 before the revision, one decode run at the fall of wake). The step-time runs
 of section 5 of doc/design_review.rst test the decode benches for it.
 
-12 Power
-========
+12 Threshold search
+===================
 
-12.1 Power over its limit with the faster legs
+12.1 Search one code low with model noise
+-----------------------------------------
+
+In the logic bench's typical case, with the model's 0.9 mV rms of noise on
+and the offset at -0.5 mV, the search found code 19 where the lowest quiet
+code plus two is 20. The release sat 2.24 mV above the RF-off level against
+3 to 4.5 mV (run build/work/logic_final, model, seed 1).
+
+The largest code that is not quiet sits 0.75 mV above the release there. It
+releases wake on a noise dip during blanking, helped by the approach step's
+own dip of about 0.3 mV. Without noise the search stays right until that code
+is within 0.35 mV of the release and lands low at 0.25 mV. After the release,
+the 5.5 mV hysteresis holds wake low through listening, so the repeats reject
+such a code only when one of them misses the dip.
+
+Three versions of the search were run on seeds 1 to 8, at the offset of the
+typical case and at 0 mV, where the largest code that is not quiet sits
+1.25 mV above the release. The right code is 20 in both. The table below
+gives the codes found. The two changed versions were scratch copies of
+rtl/threshold_search.sv run with the bench outside signoff, and neither is
+in the design.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Search
+     - Offset -0.5 mV
+     - Offset 0 mV
+   * - 8 repeats, two codes of margin
+     - 19 six times, 20 twice
+     - 20 every time
+   * - 8 repeats, three codes of margin
+     - 20 six times, 21 twice
+     - 21 every time
+   * - 16 repeats, two codes of margin
+     - 19 once, 20 seven times
+     - 20 every time
+   * - 32 repeats, two codes of margin
+     - 20 every time
+     - 20 every time
+
+By the model's levels, code 19 puts the release 2.25 mV above the RF-off
+level at -0.5 mV, and code 21 puts it 4.75 mV above at 0 mV, so a third code
+of margin moves the spread instead of closing it. 32 repeats found the right
+code in all 16 runs. They need a counter of 5 bits, two flip-flops more, and
+stretch the longest search from 287 to 1,127 clocks (34 ms). The
+search keeps 8 repeats until the architecture changes, and this is still
+open.
+
+13 Threshold search flow
+========================
+
+13.1 Routed logic over its power share
+--------------------------------------
+
+The power row allows the logic about 25 nW beside the analog blocks. The
+routed threshold_search draws 92.22 nW at the typical Liberty with clk
+running and every other input still, and the power bench's run power_2 at tt
+printed a total of 0.7859 uW against 0.7 uW. The 26 flip-flops draw 53.15 nW,
+mostly the internal power of their clock pins on every clock, and the gates
+outside the registers and the clock tree leak 28.71 nW. Three flow runs
+with the same RTL and different flow settings gave the figures below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 20
+
+   * - Flow run
+     - Logic, nW
+   * - tree builder's own buffers (sg13g2_buf_4), 100 um between buffers
+     - 97.18
+   * - sg13g2_buf_1 and sg13g2_buf_2 only, 200 um between buffers
+     - 92.22
+   * - as the second, at 70 % utilisation
+     - 92.34
+
+The second run's settings were kept. What remains is set by the register
+count and the decoding logic, and is still open.
+
+13.2 Density rules on a lone block
+----------------------------------
+
+The flow's KLayout check with the kit's minimal deck reports 15 items on the
+routed block, each a global density or an 800 um window coverage of one
+layer. The flow's metal fill (USE_FILL) removed the two top metal items and
+left 13. Density is the chip's after its fill, so the flow bench counts
+these items apart from the violations and prints them.
+
+14 Power
+==========
+
+14.1 Power over its limit with the faster legs
 ----------------------------------------------
 
 With the legs at 40 nA and the comparator's tail at 70 nA, the power bench read
@@ -953,7 +1044,7 @@ bias-loop OTA's tail was halved from 20 to 10 nA, which brought the power to
 0.694 uW. The bias loop's phase margin stayed at about 83 degrees at every
 corner, and start-up at ss_cold reached quiet after 111.6 us.
 
-12.2 No room for the logic
+14.2 No room for the logic
 --------------------------
 
 That left about 6 nW of the power row for threshold_search, whose flip-flops
@@ -974,7 +1065,7 @@ bench at tt, runs vref_det_tt and vref_detB). The higher impedance of vref
 costs about 3 dB of supply rejection, to -52.0, -55.2 and -55.4 dB at tt,
 ss_cold and ff_hot (runs op_step10n, r_supply_ss_cold, r_supply_ff_hot).
 
-12.3 Operating point at iref after the bias change
+14.3 Operating point at iref after the bias change
 --------------------------------------------------
 
 With the new vref branch the staircase of the supply bench lost its
@@ -984,17 +1075,17 @@ drives the reference node far above the rail. The transient operating point
 now ramps its sources over its first 100 us. A first step of 10 ns worked as
 well (runs op_ramp2 and op_step10n).
 
-13 Benches and faults
+15 Benches and faults
 =====================
 
-13.1 Detector bench probed a net that the extraction drops
+15.1 Detector bench probed a net that the extraction drops
 ----------------------------------------------------------
 
 The detector bench read the active leg's output as xcore.act, a name that the
 extracted netlist does not have, so its measures failed on the drawn core. The
 bench now probes the net on the core's pin act at its own top level.
 
-13.2 CMFB fault judged on the old extraction
+15.2 CMFB fault judged on the old extraction
 --------------------------------------------
 
 The planted CMFB fault patches the cmfb schematic, which is part of the drawn
