@@ -53,6 +53,24 @@ module threshold_search (
     logic       fail_held,  fail_next;
 
     // -------------------------------------------------------------------------
+    // Clock gate
+    // -------------------------------------------------------------------------
+
+    // Only the en and cal synchronisers run while the block waits, settled or
+    // asleep, because a clocked flip-flop draws about three times its own
+    // leakage at 32.768 kHz. The latch opens while clk is low, so the gated
+    // clock cannot glitch.
+    wire accept  = settled && en_sync && cal_sync && !cal_last;
+    wire running = (trial != IDLE) || accept || (settled != en_sync) || (phase != 3'd0);
+
+    logic gate_open;
+
+    always_latch
+        if (!clk) gate_open = running;
+
+    wire sequence_clk = clk & gate_open;
+
+    // -------------------------------------------------------------------------
     // Edge capture and synchronisers
     // -------------------------------------------------------------------------
 
@@ -76,19 +94,24 @@ module threshold_search (
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
-            en_meta       <= 1'b0;
-            en_sync       <= 1'b0;
-            cal_meta      <= 1'b0;
-            cal_sync      <= 1'b0;
-            cal_last      <= 1'b0;
+            en_meta  <= 1'b0;
+            en_sync  <= 1'b0;
+            cal_meta <= 1'b0;
+            cal_sync <= 1'b0;
+            cal_last <= 1'b0;
+        end else begin
+            en_meta  <= en;
+            en_sync  <= en_meta;
+            cal_meta <= cal;
+            cal_sync <= cal_meta;
+            cal_last <= cal_sync;
+        end
+
+    always_ff @(posedge sequence_clk or negedge rst_n)
+        if (!rst_n) begin
             activity_meta <= 1'b0;
             activity_sync <= 1'b0;
         end else begin
-            en_meta       <= en;
-            en_sync       <= en_meta;
-            cal_meta      <= cal;
-            cal_sync      <= cal_meta;
-            cal_last      <= cal_sync;
             activity_meta <= activity;
             activity_sync <= activity_meta;
         end
@@ -100,8 +123,6 @@ module threshold_search (
     // activity_sync lags wake by two clocks, so each check reads the end of an
     // earlier phase: at APPROACH the last window, at BLANK the preset and, in
     // FINAL, at LISTEN the first clock of the final code.
-    wire accept = settled && en_sync && cal_sync && !cal_last;
-
     logic [4:0] largest_loud;
     logic [5:0] lowest_quiet;
 
@@ -206,7 +227,7 @@ module threshold_search (
         end
     end
 
-    always_ff @(posedge clk or negedge rst_n)
+    always_ff @(posedge sequence_clk or negedge rst_n)
         if (!rst_n) begin
             phase      <= 3'd0;
             repetition <= 3'd0;
