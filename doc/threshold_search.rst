@@ -14,7 +14,9 @@ code by successive approximation to the largest code at which wake does not
 stay low, takes the next code as the lowest quiet code and adds two codes of
 margin. The threshold is placed on the comparator's release, because the
 hysteresis is larger than the margin. The block runs from the 32.768 kHz
-clock and holds 26 flip-flops with no scan.
+clock and holds 26 flip-flops with no scan. A latch gates the clock of the
+search's state, so only the 5 flip-flops of the en and cal synchronisers are
+clocked while the block waits with a result or sleeps.
 
 A search is started by cal. It ends with done high, and with fail high where
 no code in range is quiet. The code found is kept through sleep.
