@@ -219,6 +219,11 @@ counted from the rise of cal to done.
      - 189
      - passes
 
+A copy of the search without the approach code, made by
+tests/faults/logic_approach.patch in tests/test_logic.py, finds code 18 in
+the Q 0.79 case, two codes low, because the overshoot of the step from code 0
+releases wake at codes that are not quiet.
+
 The typical case also checks that a cal 7 clocks after en starts no search,
 that a new cal clears done, and that done returns after sleep with the code
 kept. All of these pass. The reset test made 1863 checks of the outputs during
