@@ -950,7 +950,7 @@ of section 5 of doc/design_review.rst test the decode benches for it.
 In the logic bench's typical case, with the model's 0.9 mV rms of noise on
 and the offset at -0.5 mV, the search found code 19 where the lowest quiet
 code plus two is 20. The release sat 2.24 mV above the RF-off level against
-3 to 4.5 mV (run build/work/logic_final, model, seed 1).
+3 to 4.5 mV (run build/work/logic_gated, model, seed 1).
 
 The largest code that is not quiet sits 0.75 mV above the release there. It
 releases wake on a noise dip during blanking, helped by the approach step's
