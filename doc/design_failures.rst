@@ -997,7 +997,7 @@ open.
 -------------------------------
 
 The first cut clocked all 26 flip-flops at 32.768 kHz, and the internal power
-of their clock pins was larger than the leakage of the whole block. The state
+of their clock pins was about as large as the leakage of the whole block. The state
 of the search and the wake synchroniser now run from a clock gated by a
 latch, and only the en and cal synchronisers are clocked while the block
 waits or sleeps. A scratch mapping of both versions with Yosys onto the
