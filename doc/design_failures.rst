@@ -997,12 +997,12 @@ open.
 -------------------------------
 
 The first cut clocked all 26 flip-flops at 32.768 kHz, and the internal power
-of their clock pins was about as large as the leakage of the whole block. The state
-of the search and the wake synchroniser now run from a clock gated by a
-latch, and only the en and cal synchronisers are clocked while the block
-waits or sleeps. A scratch mapping of both versions with Yosys onto the
-typical Liberty, read by OpenSTA with clk running, every other input still
-and the gate closed, gave 75.6 nW before and 44.7 nW after, without a clock
-tree or placement. Of the 44.7 nW, 22.0 nW is the leakage of about 200 gates
-and 13.0 nW that of the flip-flops, so the block still draws more than the
-25 nW that the power row leaves it. This is still open.
+of their clock pins was about as large as the leakage of the whole block. The
+state of the search and the wake synchroniser now run from a clock gated by a
+latch, and only the en and cal synchronisers are clocked while the block waits
+or sleeps. A scratch mapping of both versions with Yosys onto the typical
+Liberty, read by OpenSTA with clk running, every other input still and the
+gate closed, gave 75.6 nW before and 44.7 nW after, without a clock tree or
+placement. Of the 44.7 nW, 22.0 nW is the leakage of about 200 gates and 13.0
+nW that of the flip-flops, so the block still draws more than the 25 nW that
+the power row leaves it. This is still open.
