@@ -950,7 +950,7 @@ of section 5 of doc/design_review.rst test the decode benches for it.
 In the logic bench's typical case, with the model's 0.9 mV rms of noise on
 and the offset at -0.5 mV, the search found code 19 where the lowest quiet
 code plus two is 20. The release sat 2.24 mV above the RF-off level against
-3 to 4.5 mV (run build/work/logic_final, model, seed 1).
+3 to 4.5 mV (run build/work/logic_gated, model, seed 1).
 
 The largest code that is not quiet sits 0.75 mV above the release there. It
 releases wake on a noise dip during blanking, helped by the approach step's
@@ -992,6 +992,20 @@ code in all 16 runs. They need a counter of 5 bits, two flip-flops more, and
 stretch the longest search from 287 to 1,127 clocks (34 ms). The
 search keeps 8 repeats until the architecture changes, and this is still
 open.
+
+12.2 Logic power over its share
+-------------------------------
+
+The first cut clocked all 26 flip-flops at 32.768 kHz, and the internal power
+of their clock pins was about as large as the leakage of the whole block. The
+state of the search and the wake synchroniser now run from a clock gated by a
+latch, and only the en and cal synchronisers are clocked while the block waits
+or sleeps. A scratch mapping of both versions with Yosys onto the typical
+Liberty, read by OpenSTA with clk running, every other input still and the
+gate closed, gave 75.6 nW before and 44.7 nW after, without a clock tree or
+placement. Of the 44.7 nW, 22.0 nW is the leakage of about 200 gates and 13.0
+nW that of the flip-flops, so the block still draws more than the 25 nW that
+the power row leaves it. This is still open.
 
 13 Threshold search flow
 ========================

@@ -14,7 +14,9 @@ code by successive approximation to the largest code at which wake does not
 stay low, takes the next code as the lowest quiet code and adds two codes of
 margin. The threshold is placed on the comparator's release, because the
 hysteresis is larger than the margin. The block runs from the 32.768 kHz
-clock and holds 26 flip-flops with no scan.
+clock and holds 26 flip-flops with no scan. A latch gates the clock of the
+search's state, so only the 5 flip-flops of the en and cal synchronisers are
+clocked while the block waits with a result or sleeps.
 
 A search is started by cal. It ends with done high, and with fail high where
 no code in range is quiet. The code found is kept through sleep.
@@ -155,7 +157,7 @@ again after a change of about 20 C.
 The logic bench runs threshold_search beside the chain model in Verilator,
 one case a run, at fixed seed 1, and the reset test runs it alone in Icarus
 Verilog. The figures below come from the model, in the run
-build/work/logic_final of the logic bench. The release is taken from the
+build/work/logic_gated of the logic bench. The release is taken from the
 model's mean filter output over 32 clocks after done, and the clocks are
 counted from the rise of cal to done.
 
@@ -216,6 +218,11 @@ counted from the rise of cal to done.
      -
      - 189
      - passes
+
+A copy of the search without the approach code, made by
+tests/faults/logic_approach.patch in tests/test_logic.py, finds code 18 in
+the Q 0.79 case, two codes low, because the overshoot of the step from code 0
+releases wake at codes that are not quiet.
 
 The typical case also checks that a cal 7 clocks after en starts no search,
 that a new cal clears done, and that done returns after sleep with the code
