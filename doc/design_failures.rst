@@ -1084,10 +1084,25 @@ ss_cold and ff_hot (runs op_step10n, r_supply_ss_cold, r_supply_ff_hot).
 
 With the new vref branch the staircase of the supply bench lost its
 transient operating point at tt, with NaN at iref at its first point, as in
-section 11.1. With the rail already at full value at that point, Newton
-drives the reference node far above the rail. The transient operating point
-now ramps its sources over its first 100 us. A first step of 10 ns worked as
-well (runs op_ramp2 and op_step10n).
+section 11.1. A first step of 10 ns in place of 1 us, and a ramp of the
+sources over the first 100 us, both ran through (runs op_step10n and
+op_ramp2).
+
+14.4 Bias starved after a slow rise of the rail
+-----------------------------------------------
+
+The ramp was taken first, and the decode at ss_cold then failed with one
+bit error, wake rising 7.98 us after the bit edge and falling 17.1 us after
+the carrier (run r_decode_ss). The detector bench at ss_cold under the ramp
+read the replica drain at 0.95 U_T with the old bias and 0.99 U_T with the
+new one, and rep 10 mV under vref, so the loop had not settled. Without the
+ramp both read 1.56 U_T with rep on vref (runs det_old_ss, det_new_ss,
+det_i0_ss and det_i10_ss). The ramp raises en with the rail, so a rail that
+rises slowly while en is high can leave the bias starved at slow and cold.
+The cause is not located. The bias's start-up kick runs once an enable and
+is the first suspect. The benches now take the 10 ns first step, and the
+case stays open as power-up-en-high in signoff/pending. Until it is closed,
+en must be low while the rail rises.
 
 15 Benches and faults
 =====================
