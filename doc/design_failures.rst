@@ -1086,7 +1086,13 @@ With the new vref branch the staircase of the supply bench lost its
 transient operating point at tt, with NaN at iref at its first point, as in
 section 11.1. A first step of 10 ns in place of 1 us, and a ramp of the
 sources over the first 100 us, both ran through (runs op_step10n and
-op_ramp2).
+op_ramp2). The ramp starved the bias (section 14.4). The 10 ns step holds
+the transient's step at 10 ns for the whole millisecond, so the power bench
+took 319 s of CPU time instead of about 84 s (run sense_power). The shunt on
+every node was lowered from 1 Tohm to 100 Gohm instead. It draws about 5 pA
+at 0.5 V, under 3% of a DAC unit, and the supply bench at tt then ran in
+38 s with the staircase at code 18 (run op3_C). A 100 ns step ran too, in
+54 s (run op3_B).
 
 14.4 Bias starved after a slow rise of the rail
 -----------------------------------------------
@@ -1103,6 +1109,17 @@ The cause is not located. The bias's start-up kick runs once an enable and
 is the first suspect. The benches now take the 10 ns first step, and the
 case stays open as power-up-en-high in signoff/pending. Until it is closed,
 en must be low while the rail rises.
+
+14.5 Sense branch of the start-up kick
+--------------------------------------
+
+With the logic routed at about 36 nW, the total stayed over the power row by
+a few nanowatts. The sense branch that stops the bias's start-up kick drew
+5 nA for as long as the receiver was enabled, although its latch holds the
+result after the kick. An NMOS switch driven by the latch's inverted output
+now opens the branch once the kick has run, and a second switch driven by
+sleep closes it again in sleep, so the latch still resets. The analog part
+then draws 0.662 uW at tt (run sense_power).
 
 15 Benches and faults
 =====================

@@ -102,8 +102,8 @@ C {lab_pin.sym} 1370 40 0 0 {name=l54 lab=vss}
 T {filtered enable, mirror switch and start-up kick} 1600 -300 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1650 -200 0 0 {name=MEN l=10u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {en filter, a long transmission gate} 1700 -210 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1670 -230 0 0 {name=l151 lab=en}
-C {lab_pin.sym} 1630 -200 0 0 {name=l152 lab=vdd}
+C {lab_pin.sym} 1670 -230 0 0 {name=l224 lab=en}
+C {lab_pin.sym} 1630 -200 0 0 {name=l225 lab=vdd}
 C {lab_pin.sym} 1670 -170 0 0 {name=l153 lab=enable}
 C {lab_pin.sym} 1670 -200 0 0 {name=l154 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1650 -100 0 0 {name=MEP l=10u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -159,7 +159,19 @@ C {lab_pin.sym} 2570 40 0 0 {name=l132 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2550 160 0 0 {name=MSN2 l=20u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2570 130 0 0 {name=l133 lab=sense_mid}
 C {lab_pin.sym} 2530 160 0 0 {name=l134 lab=ngate}
-C {lab_pin.sym} 2570 190 0 0 {name=l135 lab=vss}
+C {lab_pin.sym} 2570 190 0 0 {name=l135 lab=sense_stop}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2550 280 0 0 {name=MSO l=1u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {opens the sense branch once the kick has run, 5 nA} 2600 270 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2570 250 0 0 {name=l216 lab=sense_stop}
+C {lab_pin.sym} 2530 280 0 0 {name=l217 lab=sense_bar}
+C {lab_pin.sym} 2570 310 0 0 {name=l218 lab=vss}
+C {lab_pin.sym} 2570 280 0 0 {name=l219 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2550 400 0 0 {name=MSR l=1u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {closes it in sleep, so sense resets} 2600 390 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2570 370 0 0 {name=l220 lab=sense_stop}
+C {lab_pin.sym} 2530 400 0 0 {name=l221 lab=sleep}
+C {lab_pin.sym} 2570 430 0 0 {name=l222 lab=vss}
+C {lab_pin.sym} 2570 400 0 0 {name=l223 lab=vss}
 C {lab_pin.sym} 2570 160 0 0 {name=l136 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2850 -100 0 0 {name=MLP l=1u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {latch, the kick runs once an enable} 2900 -110 0 0 0.2 0.2 {}
@@ -182,4 +194,4 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 3150 0 0 0 {name=ML l=1u w=0.3u ng=1 m=1 model=sg
 C {lab_pin.sym} 3170 -30 0 0 {name=l213 lab=latch_mid}
 C {lab_pin.sym} 3130 0 0 0 {name=l214 lab=sense_bar}
 C {lab_pin.sym} 3170 30 0 0 {name=l215 lab=sense}
-C {lab_pin.sym} 3170 0 0 0 {name=l216 lab=vdd}
+C {lab_pin.sym} 3170 0 0 0 {name=l226 lab=vdd}
