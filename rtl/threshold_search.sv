@@ -18,22 +18,20 @@ module threshold_search (
     // -------------------------------------------------------------------------
 
     localparam logic [4:0] CODE_RESET = 5'd16;
-    localparam logic [4:0] CODE_FAIL  = 5'd31;
-    localparam logic [5:0] MARGIN     = 6'd2;
+    localparam logic [4:0] MARGIN     = 5'd2;
 
-    // trial holds the bit under trial (4 to 0) or one of these steps
-    localparam logic [2:0] START      = 3'd5;
-    localparam logic [2:0] IDLE       = 3'd6;
-    localparam logic [2:0] FINAL      = 3'd7;
+    // modes
+    localparam logic [1:0] IDLE       = 2'b00;
+    localparam logic [1:0] START      = 2'b01;
+    localparam logic [1:0] FINAL      = 2'b10;
+    localparam logic [1:0] SEARCH     = 2'b11;
 
-    // phases of one repeat, listening while phase[2] is high
-    localparam logic [2:0] PRESET     = 3'd1;
+    // phases of one repeat of 8 clocks, listening while phase[2] is high
+    localparam logic [2:0] PRESET     = 3'd0;     // and 1
+    localparam logic [2:0] VERDICT    = 3'd1;
     localparam logic [2:0] APPROACH   = 3'd2;
     localparam logic [2:0] BLANK      = 3'd3;
-    localparam logic [2:0] LISTEN     = 3'd4;
     localparam logic [2:0] LAST       = 3'd7;
-
-    localparam logic [2:0] REPEATS    = 3'd7;    // eight repeats, counted 0 to 7
 
     // -------------------------------------------------------------------------
     // State
@@ -44,25 +42,43 @@ module threshold_search (
     logic       activity_meta, activity_sync;
     logic       rose, fell;
 
-    logic [2:0] phase,      phase_next;
-    logic [2:0] repetition, repetition_next;
-    logic [2:0] trial,      trial_next;
+    // count holds the repeat in its upper five bits and the phase below them.
+    // While idle it is the settle count, which stops at 8.
+    logic [1:0] mode,       mode_next;
+    logic [7:0] count,      count_next;
     logic [4:0] trial_code, trial_code_next;
-    logic       settled,    settled_next;
     logic       done_held,  done_next;
     logic       fail_held,  fail_next;
+
+    wire [2:0] phase      = count[2:0];
+    wire [4:0] repetition = count[7:3];
+    wire       idle       = (mode == IDLE);
+    wire       settled    = count[3] || !idle;
 
     // -------------------------------------------------------------------------
     // Clock gate
     // -------------------------------------------------------------------------
 
-    // Only the en and cal synchronisers run while the block waits, settled or
-    // asleep, because a clocked flip-flop draws about three times its own
-    // leakage at 32.768 kHz. The latch opens while clk is low, so the gated
-    // clock cannot glitch.
-    wire accept  = settled && en_sync && cal_sync && !cal_last;
-    wire running = (trial != IDLE) || accept || (settled != en_sync) || (phase != 3'd0);
+    // Every flip-flop runs from the gated clock, so the clock stops while the
+    // block waits with a result or sleeps. It runs while an input differs
+    // from its synchronised copy, during the settle count and its clear, and
+    // through a search. It also runs through reset, so that a reset held
+    // from power-up, which shows simulators no falling edge, still clears
+    // every flip-flop.
+    wire en_moved  = (en  | en_meta  | en_sync)
+                   & !(en  & en_meta  & en_sync);
+    wire cal_moved = (cal | cal_meta | cal_sync | cal_last)
+                   & !(cal & cal_meta & cal_sync & cal_last);
+    wire settling  = (en_sync != count[3]) || (!en_sync && count[2:0] != 3'd0);
+    wire running   = !idle || settling || en_moved || cal_moved || !rst_n;
 
+    // The latch opens while clk is low, so the gated clock cannot glitch on
+    // the asynchronous terms of running. An en or cal edge within a few ps of
+    // a rising clk edge can leave the latch unresolved as it closes. It
+    // settles within about a ns of the 15 us high phase, so that clock edge is
+    // late or missed. A missed edge repeats one clock later, because the
+    // input still differs from its copy, and the late one finds every data
+    // input long settled. The input itself is caught by its synchroniser.
     logic gate_open;
 
     always_latch
@@ -75,8 +91,10 @@ module threshold_search (
     // -------------------------------------------------------------------------
 
     // The capture flip-flops are held clear outside the listening phases, so
-    // a pulse of wake shorter than a clock still marks the window.
-    wire listening = phase[2];
+    // a pulse of wake shorter than a clock still marks the window. The clear
+    // comes straight from a flip-flop, because a glitch there would clear a
+    // captured edge.
+    wire listening = count[2];
 
     always_ff @(posedge wake or negedge listening)
         if (!listening) rose <= 1'b0;
@@ -92,156 +110,131 @@ module threshold_search (
     // also covers a wake that had not fallen by the end of blanking.
     wire activity = wake | rose | fell;
 
-    always_ff @(posedge clk or negedge rst_n)
-        if (!rst_n) begin
-            en_meta  <= 1'b0;
-            en_sync  <= 1'b0;
-            cal_meta <= 1'b0;
-            cal_sync <= 1'b0;
-            cal_last <= 1'b0;
-        end else begin
-            en_meta  <= en;
-            en_sync  <= en_meta;
-            cal_meta <= cal;
-            cal_sync <= cal_meta;
-            cal_last <= cal_sync;
-        end
-
     always_ff @(posedge sequence_clk or negedge rst_n)
         if (!rst_n) begin
+            en_meta       <= 1'b0;
+            en_sync       <= 1'b0;
+            cal_meta      <= 1'b0;
+            cal_sync      <= 1'b0;
+            cal_last      <= 1'b0;
             activity_meta <= 1'b0;
             activity_sync <= 1'b0;
         end else begin
+            en_meta       <= en;
+            en_sync       <= en_meta;
+            cal_meta      <= cal;
+            cal_sync      <= cal_meta;
+            cal_last      <= cal_sync;
             activity_meta <= activity;
             activity_sync <= activity_meta;
         end
+
+    // -------------------------------------------------------------------------
+    // Successive approximation
+    // -------------------------------------------------------------------------
+
+    // The lowest set bit of the trial code is the bit under trial, since the
+    // bits below it are clear. A quiet trial clears it, and either way the
+    // next bit down is set.
+    logic [4:0] lowest;
+    logic [4:0] judged;
+    logic [4:0] final_code;
+    logic       last_trial;
+    logic       out_of_range;
+
+    always_comb begin
+        lowest = trial_code & ~{trial_code[3:0] | {trial_code[2:0], 1'b0}
+                                                | {trial_code[1:0], 2'b0}
+                                                | {trial_code[0],   3'b0}, 1'b0};
+
+        judged       = trial_code ^ (lowest >> 1) ^ (activity_sync ? 5'd0 : lowest);
+        last_trial   = trial_code[0];
+
+        // judged is the largest code that is not quiet after the last trial
+        final_code   = judged + MARGIN + 5'd1;
+        out_of_range = (judged >= 5'd31 - MARGIN);
+    end
 
     // -------------------------------------------------------------------------
     // Sequence
     // -------------------------------------------------------------------------
 
     // activity_sync lags wake by two clocks, so each check reads the end of an
-    // earlier phase: at APPROACH the last window, at BLANK the preset and, in
+    // earlier phase: at VERDICT the last window, at BLANK the preset and, in
     // FINAL, at LISTEN the first clock of the final code.
-    logic [4:0] largest_loud;
-    logic [5:0] lowest_quiet;
+    wire accept = settled && en_sync && cal_sync && !cal_last;
 
     always_comb begin
-        phase_next      = phase;
-        repetition_next = repetition;
-        trial_next      = trial;
+        mode_next       = mode;
+        count_next      = count + 8'd1;
         trial_code_next = trial_code;
-        settled_next    = settled;
         done_next       = done_held;
         fail_next       = fail_held;
 
-        largest_loud    = activity_sync ? trial_code
-                                        : trial_code & ~(5'd1 << trial);
-        lowest_quiet    = {1'b0, largest_loud} + 6'd1;
-
         if (!en_sync) begin
             // sleep or abort
-            settled_next = 1'b0;
-            phase_next   = 3'd0;
+            mode_next  = IDLE;
+            count_next = 8'd0;
             if (fail_held) done_next = 1'b0;
-            if (trial != IDLE) begin
-                trial_next      = IDLE;
-                repetition_next = 3'd0;
-                trial_code_next = CODE_RESET;
-            end
+            if (!idle)     trial_code_next = CODE_RESET;
 
         end else if (accept) begin
             // start
+            mode_next       = START;
+            count_next      = 8'd0;
+            trial_code_next = CODE_RESET;
             done_next       = 1'b0;
             fail_next       = 1'b0;
-            trial_next      = START;
-            phase_next      = PRESET;
-            repetition_next = 3'd0;
-            trial_code_next = 5'd0;
 
-        end else if (trial == IDLE) begin
+        end else if (idle) begin
             // settle count
-            if (!settled) begin
-                phase_next = phase + 3'd1;
-                if (phase == 3'd7) begin
-                    settled_next = 1'b1;
-                    phase_next   = 3'd0;
+            if (count[3]) count_next = count;
+
+        end else if (phase == VERDICT && mode == START) begin
+            mode_next = SEARCH;
+
+        end else if (phase == VERDICT && mode == SEARCH) begin
+            // stop at the first loud repeat or after 32 quiet ones
+            if (activity_sync || repetition == 5'd0) begin
+                count_next[7:3] = 5'd0;
+                if (!last_trial) begin
+                    trial_code_next = judged;
+                end else if (out_of_range) begin
+                    mode_next = IDLE;
+                    done_next = 1'b1;
+                    fail_next = 1'b1;
+                end else begin
+                    mode_next       = FINAL;
+                    trial_code_next = final_code;
                 end
             end
 
-        end else begin
-            phase_next = (phase == LAST) ? PRESET : phase + 3'd1;
+        end else if (phase == BLANK && mode == SEARCH && !activity_sync) begin
+            // code 0 must raise wake
+            count_next[7:3] = 5'd0;
+            mode_next       = IDLE;
+            done_next       = 1'b1;
+            fail_next       = 1'b1;
 
-            case (phase)
-                APPROACH:
-                    if (trial == START) begin
-                        trial_next      = 3'd4;
-                        trial_code_next = 5'b10000;
-                    end else if (trial <= 3'd4) begin
-                        // last repeat judged, stop at the first loud one
-                        if (activity_sync || repetition == REPEATS) begin
-                            repetition_next = 3'd0;
-                            if (trial != 3'd0) begin
-                                trial_next      = trial - 3'd1;
-                                trial_code_next = largest_loud | (5'd1 << (trial - 3'd1));
-                            end else if (lowest_quiet > 6'd31 - MARGIN) begin
-                                trial_next      = IDLE;
-                                phase_next      = 3'd0;
-                                trial_code_next = CODE_FAIL;
-                                done_next       = 1'b1;
-                                fail_next       = 1'b1;
-                            end else begin
-                                trial_next      = FINAL;
-                                trial_code_next = 5'(lowest_quiet + MARGIN);
-                            end
-                        end else begin
-                            repetition_next = repetition + 3'd1;
-                        end
-                    end
-
-                BLANK:
-                    // code 0 must raise wake
-                    if (trial <= 3'd4 && !activity_sync) begin
-                        trial_next      = IDLE;
-                        phase_next      = 3'd0;
-                        repetition_next = 3'd0;
-                        trial_code_next = CODE_FAIL;
-                        done_next       = 1'b1;
-                        fail_next       = 1'b1;
-                    end
-
-                LISTEN:
-                    // wake must be low under the final code
-                    if (trial == FINAL) begin
-                        trial_next = IDLE;
-                        phase_next = 3'd0;
-                        done_next  = 1'b1;
-                        if (activity_sync) begin
-                            trial_code_next = CODE_FAIL;
-                            fail_next       = 1'b1;
-                        end
-                    end
-
-                default: ;
-            endcase
+        end else if (phase == LAST && mode == FINAL) begin
+            // wake must be low under the final code
+            mode_next       = IDLE;
+            done_next       = 1'b1;
+            fail_next       = activity_sync;
         end
     end
 
     always_ff @(posedge sequence_clk or negedge rst_n)
         if (!rst_n) begin
-            phase      <= 3'd0;
-            repetition <= 3'd0;
-            trial      <= IDLE;
+            mode       <= IDLE;
+            count      <= 8'd0;
             trial_code <= CODE_RESET;
-            settled    <= 1'b0;
             done_held  <= 1'b0;
             fail_held  <= 1'b0;
         end else begin
-            phase      <= phase_next;
-            repetition <= repetition_next;
-            trial      <= trial_next;
+            mode       <= mode_next;
+            count      <= count_next;
             trial_code <= trial_code_next;
-            settled    <= settled_next;
             done_held  <= done_next;
             fail_held  <= fail_next;
         end
@@ -250,25 +243,18 @@ module threshold_search (
     // Outputs
     // -------------------------------------------------------------------------
 
-    // The approach code three below the trial is taken from the next state,
-    // because the verdict on the last window arrives in the same clock.
-    function automatic logic [4:0] approach(input logic [4:0] target);
-        return (target < 5'd3) ? 5'd0 : target - 5'd3;
-    endfunction
+    // The approach code three below the trial keeps the step from code 0
+    // from overshooting the trial level.
+    wire       presetting = mode[0] && (phase == PRESET || phase == VERDICT);
+    wire       approach   = (mode == SEARCH) && (phase == APPROACH);
+    wire [4:0] approach_code = (trial_code < 5'd3) ? 5'd0 : trial_code - 5'd3;
 
     always_comb
-        if (trial == IDLE)
-            code = trial_code;
-        else if (phase == PRESET)
-            code = 5'd0;
-        else if (phase == APPROACH && trial_next <= 3'd4)
-            code = approach(trial_code_next);
-        else if (phase == APPROACH)
-            code = trial_code_next;
-        else
-            code = trial_code;
+        if (presetting)    code = 5'd0;
+        else if (approach) code = approach_code;
+        else               code = trial_code | {5{fail_held}};
 
-    assign done = done_held && settled;
+    assign done = done_held && count[3];
     assign fail = fail_held;
 
 endmodule

@@ -12,7 +12,7 @@ module reset_test;
 
     localparam real CLOCK_NS      = 30517.578;    // 32.768 kHz
     localparam int  HELD_CLOCKS   = 40;
-    localparam int  SEARCH_CLOCKS = 400;
+    localparam int  SEARCH_CLOCKS = 1500;
     localparam int  TOGGLE_CLOCKS = 1500;
     localparam int  LOWEST_QUIET  = 11;
 
