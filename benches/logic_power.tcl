@@ -1,5 +1,5 @@
 # ==============================================================================
-# logic_power.tcl     power of the routed logic while listening
+# logic_power.tcl     power of the routed logic while it waits
 # ==============================================================================
 
 # The database holds the fill cells too, which the routed netlist leaves out.
@@ -12,6 +12,15 @@ read_spef    $::env(LOGIC_SPEF)
 create_clock -name clk -period 30517.578 [get_ports clk]
 set_propagated_clock [all_clocks]
 set_power_activity -input -activity 0
+
+# The block waits with the enable of its clock gate low, so the gated
+# clock and every register behind it stand still.
+set gates [get_cells -filter "ref_name == sg13g2_lgcp_1"]
+if {[llength $gates] != 1} {
+    error "expected one sg13g2_lgcp_1 clock gate, found [llength $gates]"
+}
+set_power_activity -pins [get_pins -of_objects $gates -filter "lib_pin_name == GATE"] \
+    -activity 0 -duty 0
 
 report_power -digits 4
 

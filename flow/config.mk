@@ -10,6 +10,9 @@ export VERILOG_FILES      = $(SASWUR_ROOT)/rtl/threshold_search.sv
 export SDC_FILE           = $(SASWUR_ROOT)/flow/constraint.sdc
 export SYNTH_HDL_FRONTEND = slang
 
+# The platform's clock gate module becomes sg13g2_lgcp_1 with this define.
+export VERILOG_DEFINES    = -D OPENROAD_CLKGATE
+
 # ------------------------------------------------------------------------------
 # Corners
 # ------------------------------------------------------------------------------
@@ -29,6 +32,10 @@ export PLACE_DENSITY    = 0.65
 # The stock list ends with decap cells, which leak about 60 pW/um2 and
 # would take most of the receiver's power row in a block this size.
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
+
+# Port buffers leak about 0.11 nW each and drive nothing that needs them
+# at 32.768 kHz.
+export DONT_BUFFER_PORTS = 1
 
 # ------------------------------------------------------------------------------
 # Clock tree

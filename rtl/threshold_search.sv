@@ -79,12 +79,24 @@ module threshold_search (
     // late or missed. A missed edge repeats one clock later, because the
     // input still differs from its copy, and the late one finds every data
     // input long settled. The input itself is caught by its synchroniser.
+    logic sequence_clk;
+
+`ifdef SYNTHESIS
+    // The flow maps this to the library's latch clock gate, which keeps the
+    // placer from cloning an inverter for every flip-flop.
+    OPENROAD_CLKGATE clock_gate (
+        .CK  (clk),
+        .E   (running),
+        .GCK (sequence_clk)
+    );
+`else
     logic gate_open;
 
     always_latch
         if (!clk) gate_open = running;
 
-    wire sequence_clk = clk & gate_open;
+    assign sequence_clk = clk & gate_open;
+`endif
 
     // -------------------------------------------------------------------------
     // Edge capture and synchronisers
