@@ -989,9 +989,32 @@ By the model's levels, code 19 puts the release 2.25 mV above the RF-off
 level at -0.5 mV, and code 21 puts it 4.75 mV above at 0 mV, so a third code
 of margin moves the spread instead of closing it. 32 repeats found the right
 code in all 16 runs. They need a counter of 5 bits, two flip-flops more, and
-stretch the longest search from 287 to 1,127 clocks (34 ms). The
-search keeps 8 repeats until the architecture changes, and this is still
-open.
+stretch the longest search from 287 to 1,127 clocks (34 ms).
+
+The search now judges each trial on 32 repeats of 8 clocks, with a preset of
+two clocks. The logic bench's typical case at seed 1 then finds code 20 with
+the release 3.72 mV above the RF-off level (run build/work/logic_lp3,
+model). The same seeds and offsets as above were run with the bench's
+Verilator build outside signoff, in build/work/seed_scan. The codes found
+are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Offset
+     - Code 20
+     - Code 19
+   * - -0.5 mV
+     - seeds 1 to 7
+     - seed 8
+   * - 0 mV
+     - seeds 1 to 8
+     -
+
+At seed 8 and -0.5 mV the release sat 2.26 mV above the RF-off level. The
+scratch copy with 32 repeats had no such run, so the two-clock preset or the
+longer window moves which noise dips the search meets, and one run in 16 is
+still one code low. This is still open.
 
 12.2 Logic power over its share
 -------------------------------
@@ -1006,6 +1029,60 @@ gate closed, gave 75.6 nW before and 44.7 nW after, without a clock tree or
 placement. Of the 44.7 nW, 22.0 nW is the leakage of about 200 gates and 13.0
 nW that of the flip-flops, so the block still draws more than the 25 nW that
 the power row leaves it. This is still open.
+
+12.3 Reset held from power-up never reached the registers
+---------------------------------------------------------
+
+With every flip-flop on the gated clock, each case of the logic bench read
+code 0 during reset where 16 was due. Verilator sees no falling edge on a
+reset that is low from time zero, so the registers take it only on a clock
+edge, and the gate stayed closed because the zero state looked like a block
+waiting with nothing to do. The gate now also opens while rst_n is low,
+which costs one gate input and no power once reset is released.
+
+12.4 A cloned inverter for every flip-flop
+------------------------------------------
+
+The first routed run with the whole block gated held 61 sg13g2_inv_1 where
+synthesis gave 38. Yosys built the gated clock as a NAND and an inverter,
+and the flow's clock inverter repair gave each flip-flop its own copy of
+the inverter. The latch and the gate now map to the library's
+sg13g2_lgcp_1 through the platform's clock gate module, and the copies are
+gone.
+
+12.5 OpenSTA crashed on a closed gate
+-------------------------------------
+
+The power script first held the latch output at 0 with set_case_analysis,
+and OpenROAD stopped with a segmentation fault inside its activity
+propagation, so the bench failed. The script now sets the activity and duty
+of the clock gate's enable pin to 0 instead.
+
+12.6 Routed logic still over its power share
+--------------------------------------------
+
+The routed block draws 38.92 nW at the typical Liberty in the waiting state,
+against about 25 nW of room (run build/work/flow_lp2). The clock stands
+still, and all of it is leakage apart from 0.53 nW in the clock gate. The
+26 flip-flops leak 12.47 nW and the 237 cells of synthesis leave about 25 nW
+of gate leakage, twice that of the 100 cells the share allows. The attempts
+so far are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Routed logic, nW
+   * - ungated first cut (section 13.1)
+     - 92.22
+   * - every flip-flop gated by a latch and an AND, read with the gate running
+     - 104.95
+   * - sg13g2_lgcp_1 as the gate, no port buffers, read with the gate closed
+     - 38.92
+
+The next step is a cheaper successive approximation, since the trial code
+update and its final sum take about 60 of the gates in a scratch mapping.
+This is still open.
 
 13 Threshold search flow
 ========================

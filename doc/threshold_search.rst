@@ -14,9 +14,10 @@ code by successive approximation to the largest code at which wake does not
 stay low, takes the next code as the lowest quiet code and adds two codes of
 margin. The threshold is placed on the comparator's release, because the
 hysteresis is larger than the margin. The block runs from the 32.768 kHz
-clock and holds 26 flip-flops with no scan. A latch gates the clock of the
-search's state, so only the 5 flip-flops of the en and cal synchronisers are
-clocked while the block waits with a result or sleeps.
+clock and holds 26 flip-flops with no scan. All of them run from a clock
+gated by sg13g2_lgcp_1, which opens while en or cal differs from its
+synchronised copies, during the settle count and through a search. No
+flip-flop is clocked while the block waits with a result or sleeps.
 
 A search is started by cal. It ends with done high, and with fail high where
 no code in range is quiet. The code found is kept through sleep.
@@ -68,7 +69,7 @@ Clock counts below are rising edges of clk after an input changes. A rise of
 cal is accepted at the third edge, where the search starts with code 0 and
 done and fail fall.
 
-Each trial of a code t is made of repeats of 7 clocks, listed below. The
+Each trial of a code t is made of repeats of 8 clocks, listed below. The
 approach code is 0 for t below 3.
 
 .. list-table::
@@ -77,36 +78,38 @@ approach code is 0 for t below 3.
    * - Clock of the repeat
      - Code
      - Purpose
-   * - 1
+   * - 1 and 2
      - 0
      - preset, wake must be high at its end
-   * - 2
+   * - 3
      - t - 3
      - approach, so the output does not overshoot the trial level
-   * - 3
+   * - 4
      - t
      - blanking, wake must have fallen by its end
-   * - 4 to 7
+   * - 5 to 8
      - t
      - listening, every edge of wake is captured
 
 A repeat is quiet when wake has fallen by the end of blanking, shows no edge
 while listening and is low at the end of listening. Two flip-flops clocked by
 wake, one on each edge, are held clear outside the listening clocks, so a
-pulse shorter than a clock is still seen. A trial is quiet only if 8 repeats
-in a row are quiet, and it stops at the first repeat that is not. Each verdict
-is taken 2 clocks after the end of the window, by the synchroniser, and acts
-on the approach code of the next repeat.
+pulse shorter than a clock is still seen. A trial is quiet only if 32
+repeats in a row are quiet, and it stops at the first repeat that is not.
+Each verdict is taken 2 clocks after the end of the window, by the
+synchroniser, in the second clock of the next preset, so the next approach
+code comes from the code register.
 
 Trials run for bits 4 to 0. A trial that is not quiet keeps its bit. The
 largest code that is not quiet plus one is the lowest quiet code, and the
-final code is the lowest quiet code plus two. After the last trial the code is
-0 for one clock, then the final code is applied. wake is sampled one clock
-after the final code is applied, and done rises 3 clocks after it.
+final code is the lowest quiet code plus two. The final code follows the
+last preset in place of an approach code. wake is judged at the end of its
+fourth clock, with every edge captured from the third, and done rises 6
+clocks after the final code is applied.
 
-A search that ends with a final code takes 3 clocks to start, 7 for each
-trial that is not quiet, 56 for each quiet trial and 4 to finish. That is 91
-to 287 clocks (2.8 to 8.8 ms).
+A search that ends with a final code takes 5 clocks to start, 8 for each
+trial that is not quiet, 256 for each quiet trial and 6 to finish. That is
+51 to 1291 clocks (1.6 to 39.4 ms).
 
 4 done and fail
 ===============
@@ -120,17 +123,17 @@ and on fail the code is 31.
    * - Condition
      - When
      - fail
-   * - wake low at the end of the first clock of the final code
-     - 3 clocks after the final code
+   * - wake still low at the end of the fourth clock of the final code
+     - 6 clocks after the final code
      - low
-   * - wake high at the end of the first clock of the final code
-     - 3 clocks after the final code
+   * - wake high or moving by the end of the fourth clock of the final code
+     - 6 clocks after the final code
      - high
    * - lowest quiet code above 29, code 31 not quiet included
-     - 2 clocks after the last window, in place of the final code
+     - 8 clocks after the last window
      - high
    * - wake low at the end of a preset
-     - 3 clocks after that preset begins
+     - 6 clocks after that preset begins
      - high
 
 done stays high until a cal is accepted, en falls or reset. fail stays high
@@ -157,7 +160,7 @@ again after a change of about 20 C.
 The logic bench runs threshold_search beside the chain model in Verilator,
 one case a run, at fixed seed 1, and the reset test runs it alone in Icarus
 Verilog. The figures below come from the model, in the run
-build/work/logic_gated of the logic bench. The release is taken from the
+build/work/logic_lp3 of the logic bench. The release is taken from the
 model's mean filter output over 32 clocks after done, and the clocks are
 counted from the rise of cal to done.
 
@@ -172,66 +175,63 @@ counted from the rise of cal to done.
      - Result
    * - typical, noise on
      - 18
-     - 19
-     - 2.24
-     - 238
-     - fails, one code low
+     - 20
+     - 3.72
+     - 931
+     - passes
    * - typical, no noise
      - 18
      - 20
      - 3.75
-     - 189
+     - 795
      - passes
    * - 5 mV hysteresis, no noise
      - 19
      - 21
      - 3.80
-     - 189
+     - 795
      - passes
    * - Q 0.79, no noise
      - 18
      - 20
      - 3.75
-     - 189
+     - 795
      - passes
    * - offset 19.5 mV
      - 31
      - 31, fail
      -
-     - 110
+     - 315
      - passes
    * - offset 22 mV, code 31 not quiet
      - 32
      - 31, fail
      -
-     - 40
+     - 51
      - passes
    * - offset -28 mV, code 0 quiet
      - 0
      - 31, fail
      -
-     - 6
+     - 11
      - passes
    * - RF on at the final code
      - 18
      - 31, fail
      -
-     - 189
+     - 795
      - passes
 
 A copy of the search without the approach code, made by
-tests/faults/logic_approach.patch in tests/test_logic.py, finds code 18 in
-the Q 0.79 case, two codes low, because the overshoot of the step from code 0
-releases wake at codes that are not quiet.
+tests/faults/logic_approach.patch, lands below the right code in the Q 0.79
+case, as tests/test_logic.py checks, because the overshoot of the step from
+code 0 releases wake at codes that are not quiet.
 
 The typical case also checks that a cal 7 clocks after en starts no search,
 that a new cal clears done, and that done returns after sleep with the code
-kept. All of these pass. The reset test made 1863 checks of the outputs during
+kept. All of these pass. The reset test made 2469 checks of the outputs during
 reset and at every clock after it, with the inputs held low, held high and
 toggled, and found no unknown output.
 
-With model noise on, the search landed one code low in 6 of 8 seeds when the
-largest code that is not quiet sat 0.75 mV above the release, and in none at
-1.25 mV. Such a code releases
-wake on a noise dip during blanking, and the hysteresis then holds wake low
-through listening, so all 8 repeats can call it quiet. This is still open.
+With model noise on, seeds 1 to 8 at offsets of -0.5 mV and 0 mV found code
+20 in 15 of the 16 runs and code 19 once (doc/design_failures.rst 12.1).
