@@ -55,6 +55,12 @@ defaults are listed below.
    * - SYNTH_HDL_FRONTEND
      - slang
      - reads the SystemVerilog source
+   * - VERILOG_DEFINES
+     - -D OPENROAD_CLKGATE
+     - the platform's clock gate module becomes sg13g2_lgcp_1
+   * - DONT_BUFFER_PORTS
+     - 1
+     - port buffers leak and drive nothing that needs them at 32.768 kHz
 
 The platform's own tracks miss the cells' grid. Besides `finish`, the
 target runs the flow's KLayout check with the kit's minimal rule deck.
@@ -96,7 +102,7 @@ are not checked, because the synchronisers take any phase.
 The flow bench (benches/flow.py) reads the flow's reports and times the
 routed netlist with OpenSTA on the flow's own parasitic extraction (OpenRCX),
 once at the slow and once at the fast Liberty, with the constraints above.
-The figures below are from the run flow_4 of `signoff sim
+The figures below are from the run flow_lp2 of `signoff sim
 signoff/saswur.toml flow`, on the routed layout of the flow run of this
 revision.
 
@@ -116,20 +122,19 @@ revision.
      - 0
    * - flow.setup_slack_ns
      - at least 0
-     - 9.2545
-     - 9.7024
-     - 9.2545
+     - 9.2728
+     - 9.7115
+     - 9.2728
    * - flow.hold_slack_ns
      - at least 0
-     - 0.2647
-     - 0.1125
-     - 0.1125
+     - 0.3023
+     - 0.1273
+     - 0.1273
 
 The violations add the detailed router's last count, the antenna check's net
 and pin violations and the layout rules of the KLayout check, and each of
 the three is 0. The worst setup slack is that of the 10 ns bound on the
-crossings, and the worst hold slack is a register-to-register path of the
-en synchroniser.
+crossings.
 
 The KLayout check also reports 15 items of global density and of density
 in an 800 um window, one for each layer that has such a rule. They are
@@ -137,8 +142,8 @@ judged on the chip after its fill, not on a lone block, and the bench prints
 them apart as flow.density_items. The flow's metal fill (USE_FILL) was tried
 and left 13 of them.
 
-The routed block is 116.2 um square, with a core of 6,401 um2 holding
-299 cells at 55 % utilisation. It is shown below. The picture is written by
+The routed block has a core of 5,879 um2 holding 259 cells at 55 %
+utilisation. It is shown below. The picture is written by
 `make doc/logic_layout.png` with layout/picture.py from the flow's GDS.
 
 .. image:: logic_layout.png
@@ -150,9 +155,11 @@ The routed block is 116.2 um square, with a core of 6,401 um2 holding
 The power bench's post script (benches/power_total.py) and the flow bench
 read the routed database with OpenROAD's OpenSTA at the typical Liberty
 (1.2 V, 25 C) on the same parasitics. The power row is taken at 27 C, and
-this Liberty is the nearest view. In the listening state clk runs at
-32.768 kHz and every other input is still, with wake low and the capture
-flip-flops held clear. The routed logic then draws 92.22 nW, as follows.
+this Liberty is the nearest view. In the waiting state done is high, clk
+runs at 32.768 kHz and every other input is still, so the enable of the
+clock gate is low. The script sets that enable's activity and duty to 0,
+and the gated clock and every flip-flop stand still. The routed logic then
+draws 38.92 nW, as follows.
 
 .. list-table::
    :header-rows: 1
@@ -163,17 +170,17 @@ flip-flops held clear. The routed logic then draws 92.22 nW, as follows.
      - Switching, nW
      - Leakage, nW
    * - Registers
-     - 40.57
      - 0
-     - 12.58
+     - 0
+     - 12.47
    * - Other cells
      - 0
      - 0
-     - 28.71
-   * - Clock tree
-     - 3.28
-     - 6.18
-     - 0.91
+     - 24.53
+   * - Clock tree and gate
+     - 0.53
+     - 0
+     - 1.39
 
 Leakage and power by cell type are listed below, largest first. The fill
 cells hold no devices and draw nothing.
@@ -188,64 +195,66 @@ cells hold no devices and draw nothing.
      - Power, nW
    * - sg13g2_dfrbpq_1
      - 26
-     - 12.58
-     - 53.15
-   * - sg13g2_buf_2
-     - 11
-     - 2.00
-     - 11.46
+     - 12.47
+     - 12.47
    * - sg13g2_nand2_1
-     - 59
-     - 4.78
-     - 4.78
+     - 46
+     - 4.28
+     - 4.28
    * - sg13g2_o21ai_1
-     - 26
-     - 3.26
-     - 3.26
+     - 22
+     - 3.00
+     - 3.00
    * - sg13g2_inv_1
      - 38
-     - 2.47
-     - 2.47
-   * - sg13g2_nor2_1
-     - 29
-     - 2.43
-     - 2.43
-   * - sg13g2_a21oi_1
-     - 20
-     - 2.23
-     - 2.23
-   * - sg13g2_nand2_2
+     - 2.11
+     - 2.11
+   * - sg13g2_buf_2
      - 11
-     - 2.21
-     - 2.21
+     - 2.10
+     - 2.10
+   * - sg13g2_nand3_1
+     - 19
+     - 1.76
+     - 1.76
+   * - sg13g2_nor2_1
+     - 19
+     - 1.63
+     - 1.63
+   * - sg13g2_a21oi_1
+     - 14
+     - 1.60
+     - 1.60
+   * - sg13g2_nor2_2
+     - 9
+     - 1.41
+     - 1.41
+   * - sg13g2_lgcp_1
+     - 1
+     - 0.38
+     - 0.91
    * - sg13g2_buf_1
-     - 17
-     - 1.90
-     - 1.90
-   * - 21 other types
-     - 62
-     - 8.35
-     - 8.35
+     - 8
+     - 0.89
+     - 0.89
+   * - 18 other types
+     - 46
+     - 6.67
+     - 6.67
    * - sg13g2_fill_1, sg13g2_fill_2
-     - 851
+     - 787
      - 0
      - 0
 
-The 26 flip-flops take 58 % of the power. Most of it is the internal power
-of their clock pins, which is paid on every clock while the state does not
-change, and the rest is their leakage. The other cells, which are the gates,
-the port buffers and the tree of wake, leak more than the flip-flops. Five of the eleven
-sg13g2_buf_2 form the tree of clk, and the other six the tree of wake, which
-only leaks while wake is still.
+Only the clock gate's own clock pin draws more than leakage. The 26
+flip-flops leak a third of the total and the gates most of the rest. The
+eleven sg13g2_buf_2 form the trees of the gated clock and of wake.
 
 The receiver's power row allows the logic about 25 nW beside the analog
-blocks, so the routed logic misses its share by a factor of 3.7, and the
-power row is missed with it (doc/design_failures.rst section 13.1). The
-flow's own choices move the total by a few nW. The logic's leakage alone is
-42.20 nW, so a gated clock would not close it either, and the register set
-and the decoding logic must shrink as well. The flow's final report
-prints a higher power than the figures above, because it gives every input an
-activity of 0.1 and takes wake as a clock.
+blocks, so the routed logic misses its share by 14 nW, and the power row is
+missed with it (doc/design_failures.rst section 12.6). The flow's final
+report prints a higher power than the figures above, because it gives every
+input an activity of 0.1 and takes wake as a clock.
 
 5 Run time
 ==========

@@ -108,8 +108,8 @@ fourth clock, with every edge captured from the third, and done rises 6
 clocks after the final code is applied.
 
 A search that ends with a final code takes 5 clocks to start, 8 for each
-trial that is not quiet, 256 for each quiet trial and 6 to finish. That is
-51 to 1291 clocks (1.6 to 39.4 ms).
+trial that is not quiet, 256 for each quiet trial and 6 to finish. At
+least one trial is quiet, so that is 299 to 1291 clocks (9.1 to 39.4 ms).
 
 4 done and fail
 ===============

@@ -14,7 +14,7 @@ module logic_bench;
 
     localparam real CLOCK_NS       = 30517.578125;    // 32.768 kHz
     localparam int  SETTLE_CLOCKS  = 8;
-    localparam int  SEARCH_LIMIT   = 1500;            // clocks, longest search is 1293
+    localparam int  SEARCH_LIMIT   = 1500;            // clocks, longest search is 1291
     localparam int  AVERAGE_CLOCKS = 32;
     localparam real CARRIER_MV     = 40.0;
     localparam real RELEASE_LOW    = 3.0;             // mV above the RF-off level
