@@ -162,9 +162,10 @@ module threshold_search (
         judged       = trial_code ^ (lowest >> 1) ^ (activity_sync ? 5'd0 : lowest);
         last_trial   = trial_code[0];
 
-        // judged is the largest code that is not quiet after the last trial
-        final_code   = judged + MARGIN + 5'd1;
-        out_of_range = (judged >= 5'd31 - MARGIN);
+        // After the last trial judged is the largest code that is not quiet,
+        // and the carry marks a final code above 31.
+        {out_of_range, final_code} = {1'b0, trial_code[4:1], activity_sync}
+                                   + {1'b0, MARGIN} + 6'd1;
     end
 
     // -------------------------------------------------------------------------
@@ -178,7 +179,7 @@ module threshold_search (
 
     always_comb begin
         mode_next       = mode;
-        count_next      = count + 8'd1;
+        count_next      = count + {7'd0, !(idle && count[3])};
         trial_code_next = trial_code;
         done_next       = done_held;
         fail_next       = fail_held;
@@ -199,8 +200,7 @@ module threshold_search (
             fail_next       = 1'b0;
 
         end else if (idle) begin
-            // settle count
-            if (count[3]) count_next = count;
+            // settle count, held at 8 by its step
 
         end else if (phase == VERDICT && mode == START) begin
             mode_next = SEARCH;
