@@ -993,9 +993,9 @@ stretch the longest search from 287 to 1,127 clocks (34 ms).
 
 The search now judges each trial on 32 repeats of 8 clocks, with a preset of
 two clocks. The logic bench's typical case at seed 1 then finds code 20 with
-the release 3.72 mV above the RF-off level (run build/work/logic_lp3,
+the release 3.72 mV above the RF-off level (run build/work/logic_lp4,
 model). The same seeds and offsets as above were run with the bench's
-Verilator build outside signoff, in build/work/seed_scan. The codes found
+Verilator build outside signoff, in build/work/seed_scan2. The codes found
 are listed below.
 
 .. list-table::
@@ -1061,12 +1061,12 @@ of the clock gate's enable pin to 0 instead.
 12.6 Routed logic still over its power share
 --------------------------------------------
 
-The routed block draws 38.92 nW at the typical Liberty in the waiting state,
-against about 25 nW of room (run build/work/flow_lp2). The clock stands
+The routed block draws 35.92 nW at the typical Liberty in the waiting state,
+against about 25 nW of room (run build/work/flow_lp3). The clock stands
 still, and all of it is leakage apart from 0.53 nW in the clock gate. The
-26 flip-flops leak 12.47 nW and the 237 cells of synthesis leave about 25 nW
-of gate leakage, twice that of the 100 cells the share allows. The attempts
-so far are listed below.
+26 flip-flops leak 12.65 nW, and the 181 gates of synthesis with the clock
+trees leak 22.73 nW, about twice what the 100 cells of the share would. The
+attempts so far are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -1079,10 +1079,15 @@ so far are listed below.
      - 104.95
    * - sg13g2_lgcp_1 as the gate, no port buffers, read with the gate closed
      - 38.92
+   * - final code taken from the last trial's bits, settle count held by its step
+     - 35.92
 
+An approach code four below the trial instead of three, made by a 3-bit
+decrement, saved about 20 gates in a scratch mapping, but the Q 0.79 case of
+the logic bench then found code 19 where 20 is right, so it was dropped.
 The next step is a cheaper successive approximation, since the trial code
-update and its final sum take about 60 of the gates in a scratch mapping.
-This is still open.
+update and its approach code take about 40 of the gates in a scratch
+mapping. This is still open.
 
 13 Threshold search flow
 ========================

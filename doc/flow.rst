@@ -102,7 +102,7 @@ are not checked, because the synchronisers take any phase.
 The flow bench (benches/flow.py) reads the flow's reports and times the
 routed netlist with OpenSTA on the flow's own parasitic extraction (OpenRCX),
 once at the slow and once at the fast Liberty, with the constraints above.
-The figures below are from the run flow_lp2 of `signoff sim
+The figures below are from the run flow_lp3 of `signoff sim
 signoff/saswur.toml flow`, on the routed layout of the flow run of this
 revision.
 
@@ -122,14 +122,14 @@ revision.
      - 0
    * - flow.setup_slack_ns
      - at least 0
-     - 9.2728
-     - 9.7115
-     - 9.2728
+     - 9.1947
+     - 9.6837
+     - 9.1947
    * - flow.hold_slack_ns
      - at least 0
-     - 0.3023
-     - 0.1273
-     - 0.1273
+     - 0.3027
+     - 0.1277
+     - 0.1277
 
 The violations add the detailed router's last count, the antenna check's net
 and pin violations and the layout rules of the KLayout check, and each of
@@ -142,7 +142,7 @@ judged on the chip after its fill, not on a lone block, and the bench prints
 them apart as flow.density_items. The flow's metal fill (USE_FILL) was tried
 and left 13 of them.
 
-The routed block has a core of 5,879 um2 holding 259 cells at 55 %
+The routed block has a core of 5,447 um2 holding 224 cells at 55 %
 utilisation. It is shown below. The picture is written by
 `make doc/logic_layout.png` with layout/picture.py from the flow's GDS.
 
@@ -159,7 +159,7 @@ this Liberty is the nearest view. In the waiting state done is high, clk
 runs at 32.768 kHz and every other input is still, so the enable of the
 clock gate is low. The script sets that enable's activity and duty to 0,
 and the gated clock and every flip-flop stand still. The routed logic then
-draws 38.92 nW, as follows.
+draws 35.92 nW, as follows.
 
 .. list-table::
    :header-rows: 1
@@ -172,11 +172,11 @@ draws 38.92 nW, as follows.
    * - Registers
      - 0
      - 0
-     - 12.47
+     - 12.65
    * - Other cells
      - 0
      - 0
-     - 24.53
+     - 21.34
    * - Clock tree and gate
      - 0.53
      - 0
@@ -195,54 +195,54 @@ cells hold no devices and draw nothing.
      - Power, nW
    * - sg13g2_dfrbpq_1
      - 26
-     - 12.47
-     - 12.47
+     - 12.65
+     - 12.65
    * - sg13g2_nand2_1
-     - 46
-     - 4.28
-     - 4.28
-   * - sg13g2_o21ai_1
-     - 22
-     - 3.00
-     - 3.00
-   * - sg13g2_inv_1
-     - 38
-     - 2.11
-     - 2.11
+     - 31
+     - 2.78
+     - 2.78
    * - sg13g2_buf_2
      - 11
      - 2.10
      - 2.10
-   * - sg13g2_nand3_1
-     - 19
-     - 1.76
-     - 1.76
+   * - sg13g2_nor3_1
+     - 17
+     - 1.70
+     - 1.70
    * - sg13g2_nor2_1
-     - 19
-     - 1.63
-     - 1.63
+     - 20
+     - 1.68
+     - 1.68
    * - sg13g2_a21oi_1
-     - 14
-     - 1.60
-     - 1.60
+     - 12
+     - 1.45
+     - 1.45
+   * - sg13g2_o21ai_1
+     - 11
+     - 1.30
+     - 1.30
+   * - sg13g2_inv_1
+     - 22
+     - 1.28
+     - 1.28
    * - sg13g2_nor2_2
-     - 9
-     - 1.41
-     - 1.41
-   * - sg13g2_lgcp_1
-     - 1
-     - 0.38
-     - 0.91
-   * - sg13g2_buf_1
-     - 8
-     - 0.89
-     - 0.89
-   * - 18 other types
-     - 46
-     - 6.67
-     - 6.67
+     - 7
+     - 1.21
+     - 1.21
+   * - sg13g2_nand3_1
+     - 13
+     - 1.13
+     - 1.13
+   * - sg13g2_nand2_2
+     - 7
+     - 0.98
+     - 0.98
+   * - 19 other types
+     - 47
+     - 7.12
+     - 7.65
    * - sg13g2_fill_1, sg13g2_fill_2
-     - 787
+     - 707
      - 0
      - 0
 
@@ -251,7 +251,7 @@ flip-flops leak a third of the total and the gates most of the rest. The
 eleven sg13g2_buf_2 form the trees of the gated clock and of wake.
 
 The receiver's power row allows the logic about 25 nW beside the analog
-blocks, so the routed logic misses its share by 14 nW, and the power row is
+blocks, so the routed logic misses its share by 11 nW, and the power row is
 missed with it (doc/design_failures.rst section 12.6). The flow's final
 report prints a higher power than the figures above, because it gives every
 input an activity of 0.1 and takes wake as a clock.

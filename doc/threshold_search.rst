@@ -160,7 +160,7 @@ again after a change of about 20 C.
 The logic bench runs threshold_search beside the chain model in Verilator,
 one case a run, at fixed seed 1, and the reset test runs it alone in Icarus
 Verilog. The figures below come from the model, in the run
-build/work/logic_lp3 of the logic bench. The release is taken from the
+build/work/logic_lp4 of the logic bench. The release is taken from the
 model's mean filter output over 32 clocks after done, and the clocks are
 counted from the rise of cal to done.
 
