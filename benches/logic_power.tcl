@@ -7,8 +7,8 @@ read_liberty $::env(LOGIC_LIBERTY)
 read_db      $::env(LOGIC_DATABASE)
 read_spef    $::env(LOGIC_SPEF)
 
-# Only clk runs while the receiver listens. wake stays low with RF off and
-# the capture flip-flops are held clear, so it is no clock here.
+# Only clk runs while the block waits. wake stays low with RF off and the
+# capture flip-flops are held clear, so it is no clock here.
 create_clock -name clk -period 30517.578 [get_ports clk]
 set_propagated_clock [all_clocks]
 set_power_activity -input -activity 0

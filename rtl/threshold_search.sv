@@ -174,7 +174,7 @@ module threshold_search (
 
     // activity_sync lags wake by two clocks, so each check reads the end of an
     // earlier phase: at VERDICT the last window, at BLANK the preset and, in
-    // FINAL, at LISTEN the first clock of the final code.
+    // FINAL, at LAST the fourth clock of the final code.
     wire accept = settled && en_sync && cal_sync && !cal_last;
 
     always_comb begin
@@ -206,7 +206,8 @@ module threshold_search (
             mode_next = SEARCH;
 
         end else if (phase == VERDICT && mode == SEARCH) begin
-            // stop at the first loud repeat or after 32 quiet ones
+            // Stop at the first loud repeat, or once the repeat count has
+            // wrapped to 0 after the 32nd window of the trial.
             if (activity_sync || repetition == 5'd0) begin
                 count_next[7:3] = 5'd0;
                 if (!last_trial) begin
