@@ -1062,7 +1062,7 @@ of the clock gate's enable pin to 0 instead.
 --------------------------------------------
 
 The routed block draws 35.92 nW at the typical Liberty in the waiting state,
-against about 25 nW of room (run build/work/flow_lp3). The clock stands
+against about 25 nW of room (run build/work/flow_lp4). The clock stands
 still, and all of it is leakage apart from 0.53 nW in the clock gate. The
 26 flip-flops leak 12.65 nW, and the 181 gates of synthesis with the clock
 trees leak 22.74 nW, about twice what the 100 cells of the share would. The

@@ -102,7 +102,7 @@ are not checked, because the synchronisers take any phase.
 The flow bench (benches/flow.py) reads the flow's reports and times the
 routed netlist with OpenSTA on the flow's own parasitic extraction (OpenRCX),
 once at the slow and once at the fast Liberty, with the constraints above.
-The figures below are from the run flow_lp3 of `signoff sim
+The figures below are from the run flow_lp4 of `signoff sim
 signoff/saswur.toml flow`, on the routed layout of the flow run of this
 revision.
 
