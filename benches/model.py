@@ -1,0 +1,103 @@
+# ==============================================================================
+# model.py            chain model against the extracted 40 mV step
+# ==============================================================================
+
+import os
+import sys
+import time
+
+import chain_fit as fit
+
+# ------------------------------------------------------------------------------
+# Carrier schedule
+# ------------------------------------------------------------------------------
+
+# 25 mV long enough to fit its settled step, a recovery without carrier,
+# then the 40 mV step that the filter output is compared on.
+LOW_START,  LOW_STOP  = 0.5, 3.0
+HIGH_START, HIGH_STOP = 12.0, 18.0
+STOP_US               = 21.0
+SEGMENTS              = [(LOW_START, LOW_STOP, 25), (HIGH_START, HIGH_STOP, 40)]
+
+WINDOW_US = 0.2
+
+
+def step_rows(code):
+    return [(0.0, 0, 0, code, 1), (LOW_START, 25, 0, code, 1), (LOW_STOP, 0, 0, code, 1),
+            (HIGH_START, 40, 0, code, 1), (HIGH_STOP, 0, 0, code, 1)]
+
+
+def output_step(time_us, output_mv):
+    """Filter output at the end of the 40 mV carrier above its level before it."""
+    before = fit.window_mean(time_us, output_mv, HIGH_START, 0.5)
+    return fit.window_mean(time_us, output_mv, HIGH_STOP, WINDOW_US) - before
+
+
+def block_figures(folder, temperature_c):
+    """Every block run of the fit, with the CPU seconds they took."""
+    blocks, seconds = {}, 0.0
+    for run in [fit.filter_run, fit.dac_run, fit.comparator_run, fit.noise_run, fit.ripple_run]:
+        values, cpu = run(folder)
+        blocks.update(values)
+        seconds += cpu
+
+    values, (time_us, leg_mv, output_mv), cpu = fit.carrier_run(folder, SEGMENTS, STOP_US)
+    blocks.update(values)
+    seconds += cpu
+
+    rest = fit.window_mean(time_us, leg_mv, LOW_START, WINDOW_US)
+    low, _ = fit.settle(time_us, leg_mv, LOW_STOP, 1.0)
+    high, rise = fit.settle(time_us, leg_mv, HIGH_STOP, 2.0)
+    _, fall = fit.settle(time_us, leg_mv, STOP_US, 2.4)
+    blocks["step25_mv"]   = low - rest
+    blocks["step40_mv"]   = high - rest
+    blocks["leg_rise_us"] = rise
+    blocks["leg_fall_us"] = fall
+    blocks["chain_step_mv"] = output_step(time_us, output_mv)
+    for name in ["leg_rise_us", "leg_fall_us"]:
+        if not 0.05 < blocks[name] < 20:
+            raise ValueError(f"{name} of {blocks[name]} us is no first-order time constant")
+    return blocks, seconds
+
+
+def main():
+    start = time.process_time()
+    env = fit.environment()
+    folder = env["SIGNOFF_DIR"]
+    temperature_c = float(env["SIGNOFF_TEMP"])
+    binary = fit.model_binary()
+
+    blocks, seconds = block_figures(folder, temperature_c)
+    values = fit.fit(blocks, temperature_c)
+    values["noise_on"] = 0
+    values["ripple_on"] = 0
+    parameters = os.path.join(folder, "model.params")
+    fit.parameter_file(parameters, values)
+
+    _, trace = fit.run_model(binary, parameters, step_rows(16), STOP_US, folder, "step", trace_every=1)
+    model_step = output_step(trace[:, 0], trace[:, 1])
+    chain_step = blocks["chain_step_mv"]
+
+    # ------------------------------------------------------------------------------
+    # Figures
+    # ------------------------------------------------------------------------------
+
+    for name in ["vd0_ut", "step25_mv", "step40_mv", "leg_rise_us", "leg_fall_us", "cutoff_khz",
+                 "quality", "gain", "compression_pct", "trip_mv", "release_mv", "rise_delay_us",
+                 "fall_delay_us", "noise_output_mv", "ripple_residue_mv", "ripple_shift_mv"]:
+        fit.print_figure(name, blocks[name])
+    fit.print_figure("slope_factor", values["slope_factor"])
+    fit.print_figure("feedthrough", values["feedthrough"])
+    fit.print_figure("dac_step_mv", (blocks["dac_mv_0"] - blocks["dac_mv_31"]) / 31)
+    fit.print_figure("model_step_mv", model_step)
+    fit.print_figure("chain_step_mv", chain_step)
+    fit.print_figure("step_error_pct", 100 * (model_step - chain_step) / chain_step)
+    fit.print_figure("cpu_minutes", (seconds + time.process_time() - start) / 60)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (RuntimeError, ValueError, OSError) as error:
+        print(f"model bench: {error}", file=sys.stderr)
+        sys.exit(1)
