@@ -113,7 +113,7 @@ test: cells layout
 # Recorded runs outside CI
 # ------------------------------------------------------------------------------
 
-.PHONY: startup-burst startup-sleep step-time crossings run-times plots
+.PHONY: startup-burst startup-sleep step-time crossings run-times detector false-wakes plots
 
 # Start-up at slow and cold with a 40 mV burst 200 us after enable.
 startup-burst: cells layout
@@ -155,3 +155,14 @@ plots: cells layout doc/core_layout.png
 	signoff sim signoff/saswur.toml filter --corner tt,ss_cold,ff_hot --out build/records/filter_plot
 	python3 benches/plot_filter.py doc/filter_response.png \
 	    $(FILTER_PLOT)/tt $(FILTER_PLOT)/ss_cold $(FILTER_PLOT)/ff_hot
+
+# Detector pair at the typical corner with its own fine carrier step.
+detector: cells layout
+	signoff sim benches/detector.toml detector --corner tt --out build/records/detector
+
+# False wakes against interferer level from the record bench at tt, for
+# the datasheet.
+false-wakes: cells layout model
+	signoff sim signoff/saswur.toml record --corner tt --out build/records/record
+	python3 benches/false_wakes.py \
+	    "$$(find build/records/record -name false_wakes.csv | head -n 1)" doc/false_wakes.png

@@ -5,6 +5,7 @@
 import math
 import os
 import re
+import resource
 import subprocess
 import sys
 
@@ -19,9 +20,9 @@ CHARGE    = 1.602176634e-19
 PAIR_SLOPE = 1.3
 
 # The filter bench's compression is put on the input pairs. The feedback
-# pair is given twice their range, because its split pair was drawn for the
+# pair is given four times their range, because its split pair was drawn for the
 # full 40 mV output while the inputs see half of it.
-FEEDBACK_WIDENING = 2.0
+FEEDBACK_WIDENING = 4.0
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
@@ -541,6 +542,13 @@ def run_model(binary, parameters, rows, stop_us, folder, name, seed=1, trace_eve
     edge_data = np.loadtxt(edges, ndmin=2) if os.path.getsize(edges) else np.zeros((0, 2))
     trace_data = np.loadtxt(trace, ndmin=2) if trace_every else None
     return edge_data, trace_data
+
+
+def cpu_minutes():
+    """CPU time of this bench and every simulation it has waited for."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime) / 60
 
 
 def print_figure(name, value, unit=""):

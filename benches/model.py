@@ -4,7 +4,6 @@
 
 import os
 import sys
-import time
 
 import chain_fit as fit
 
@@ -61,7 +60,6 @@ def block_figures(folder, temperature_c):
 
 
 def main():
-    start = time.process_time()
     env = fit.environment()
     folder = env["SIGNOFF_DIR"]
     temperature_c = float(env["SIGNOFF_TEMP"])
@@ -92,7 +90,7 @@ def main():
     fit.print_figure("model_step_mv", model_step)
     fit.print_figure("chain_step_mv", chain_step)
     fit.print_figure("step_error_pct", 100 * (model_step - chain_step) / chain_step)
-    fit.print_figure("cpu_minutes", (seconds + time.process_time() - start) / 60)
+    fit.print_figure("cpu_minutes", fit.cpu_minutes())
 
 
 if __name__ == "__main__":

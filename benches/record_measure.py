@@ -18,7 +18,10 @@ def check_edges(edges):
 def level_at(edges, time_us):
     """wake at each time, low before its first edge."""
     edges = check_edges(edges)
-    index = np.searchsorted(edges[:, 0], np.asarray(time_us, dtype=float), side="right") - 1
+    time_us = np.asarray(time_us, dtype=float)
+    if edges.shape[0] == 0:
+        return np.zeros(time_us.shape, dtype=int)
+    index = np.searchsorted(edges[:, 0], time_us, side="right") - 1
     return np.where(index >= 0, edges[np.maximum(index, 0), 1], 0).astype(int)
 
 
@@ -36,7 +39,11 @@ def bit_errors(edges, bits, start_us, bit_us, sample_us):
 
 
 def false_wakes(edges, bits, start_us, bit_us):
-    """Rising edges of wake inside a 0 bit of the record."""
+    """Rises of wake inside 0 bits, and one more if wake enters the record high.
+
+    The second kind counts a wake that is already stuck high, which has no
+    edge of its own in the record.
+    """
     edges = check_edges(edges)
     bits = np.asarray(bits, dtype=int)
     if bits.size == 0:
@@ -44,7 +51,8 @@ def false_wakes(edges, bits, start_us, bit_us):
     rises = edges[edges[:, 1] == 1, 0]
     index = np.floor((rises - start_us) / bit_us).astype(int)
     inside = (index >= 0) & (index < bits.size)
-    return int(np.count_nonzero(bits[index[inside]] == 0))
+    stuck = int(bits[0] == 0 and level_at(edges, [start_us])[0] == 1)
+    return int(np.count_nonzero(bits[index[inside]] == 0)) + stuck
 
 
 # ------------------------------------------------------------------------------
