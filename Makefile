@@ -77,7 +77,7 @@ clean:
 
 MODEL_SOURCES := model/model_parameters.sv model/interferer.sv model/detector.sv \
                  model/noise.sv model/biquad.sv model/ripple.sv model/comparator.sv \
-                 model/saswur_chain.sv model/chain_bench.sv
+                 model/saswur_chain.sv rtl/threshold_search.sv model/chain_bench.sv
 
 model: build/model/chain.vvp build/model/chain
 
@@ -98,7 +98,7 @@ build/model/chain: $(MODEL_SOURCES)
 
 .PHONY: logic
 
-CHAIN_SOURCES := $(filter-out model/chain_bench.sv,$(MODEL_SOURCES))
+CHAIN_SOURCES := $(filter-out model/chain_bench.sv rtl/threshold_search.sv,$(MODEL_SOURCES))
 LOGIC_SOURCES := rtl/threshold_search.sv
 
 logic: build/logic/logic_bench build/logic/reset_test.vvp

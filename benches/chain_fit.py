@@ -330,10 +330,10 @@ alterparam ripple = 60m
 alterparam ripple_period = 62.5n
 reset
 save outp outn
-tran 1n 14u 0 5n
+tran 1n 10u 0 5n
 let vod = (v(outp) - v(outn)) * 1e3
-meas tran ripple_mean avg vod from=10u to=14u
-meas tran ripple_pp   pp  vod from=13u to=14u
+meas tran ripple_mean avg vod from=7u to=10u
+meas tran ripple_pp   pp  vod from=9u to=10u
 let ripple_shift_mv   = ripple_mean - quiet_mv
 let ripple_residue_mv = ripple_pp / 2
 echo "ripple_shift_mv = $&ripple_shift_mv"
@@ -367,7 +367,7 @@ def carrier_run(folder, segments, stop_us):
 
     body = SUPPLY + MATCH + parameters + grid + f"""
 Venvelope    envelope 0        PWL({' '.join(points)})
-.option reltol=1e-4 chgtol=3e-13
+.option chgtol=3e-13
 .control
 let gate_gain = 0
 let vd0_ut = 0
@@ -521,7 +521,7 @@ def model_binary():
     return path
 
 
-def run_model(binary, parameters, rows, stop_us, folder, name, seed=1, trace_every=0):
+def run_model(binary, parameters, rows, stop_us, folder, name, seed=1, trace_every=0, extra=()):
     """Plays stimulus rows (time_us, carrier_mv, interferer_mv, code, enable).
 
     Returns the wake edges as (time_us, level) and the trace, if asked for.
@@ -535,13 +535,26 @@ def run_model(binary, parameters, rows, stop_us, folder, name, seed=1, trace_eve
             handle.write("%.4f %.4f %.4f %d %d\n" % tuple(row))
     command = [binary, f"+model_params={parameters}", f"+model_seed={seed}",
                f"+stimulus={stimulus}", f"+stop_us={stop_us}", f"+edges={edges}",
-               f"+trace_every={trace_every}", f"+trace={trace}"]
+               f"+trace_every={trace_every}", f"+trace={trace}"] + list(extra)
     result = subprocess.run(command, cwd=folder, capture_output=True, text=True)
     if result.returncode != 0 or "steps to" not in result.stdout:
         raise RuntimeError(f"model run {name} failed: {result.stdout}{result.stderr}")
     edge_data = np.loadtxt(edges, ndmin=2) if os.path.getsize(edges) else np.zeros((0, 2))
     trace_data = np.loadtxt(trace, ndmin=2) if trace_every else None
+    with open(os.path.join(folder, name + ".log"), "w") as handle:
+        handle.write(result.stdout)
     return edge_data, trace_data
+
+
+def search_result(folder, name):
+    """Code and fail of threshold_search from a model run's log."""
+    with open(os.path.join(folder, name + ".log")) as handle:
+        found = re.findall(r"^bench: search done code (\d+) fail (\d) at ({NUMBER}) us$".replace("{NUMBER}", NUMBER),
+                           handle.read(), re.M)
+    if len(found) != 1:
+        raise ValueError(f"model run {name} shows {len(found)} finished searches, not one")
+    code, fail, at = found[0]
+    return int(code), int(fail), float(at)
 
 
 def cpu_minutes():

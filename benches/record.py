@@ -34,6 +34,10 @@ INTERFERER_LEVELS = [0.0, 4.0, 8.0, 12.0, 16.0, 20.0]
 PRESET_US = 5.0
 STEP_US   = 10.0
 
+# cal after the settle count, and time for the longest search
+SEARCH_US      = 400.0
+SEARCH_STOP_US = 10000.0
+
 # search trial clock and repeats
 CLOCK_US = 1e6 / 32768
 TRIALS   = 100
@@ -78,14 +82,22 @@ class Model:
         self.count = 0
         os.makedirs(folder, exist_ok=True)
 
-    def run(self, rows, stop_us, seed=1, trace_every=0, **changes):
+    def run(self, rows, stop_us, seed=1, trace_every=0, extra=(), **changes):
         values = dict(self.values, **changes)
         self.count += 1
         name = f"run{self.count:02d}"
         parameters = os.path.join(self.folder, name + ".params")
         fit.parameter_file(parameters, values)
         return fit.run_model(self.binary, parameters, rows, stop_us, self.folder, name,
-                             seed=seed, trace_every=trace_every)
+                             seed=seed, trace_every=trace_every, extra=extra)
+
+    def search(self, seed=1, **changes):
+        """Code that threshold_search picks beside the model, RF off."""
+        self.run([(0.0, 0, 0, 16, 1)], SEARCH_STOP_US, seed=seed, extra=[f"+search_us={SEARCH_US}"], **changes)
+        code, fail, at = fit.search_result(self.folder, f"run{self.count:02d}")
+        if fail:
+            raise ValueError("threshold_search raised fail")
+        return code, at
 
     def staircase(self, **changes):
         """Lowest quiet code of the benches' staircase, RF off."""
@@ -148,9 +160,13 @@ def main():
     lowest = model.staircase(noise_on=0, interferer_on=0)
     if lowest is None:
         raise ValueError("no quiet code in the staircase")
-    code = min(31, lowest + 2)
     fit.print_figure("stair_code", lowest)
+
+    # The records take the code that threshold_search finds beside the
+    # model with noise and ripple on, as the chip does.
+    code, search_done = model.search(interferer_on=0)
     fit.print_figure("code", code)
+    fit.print_figure("search_done_us", search_done - SEARCH_US)
     fit.print_figure("release_margin_mv", model.release(temperature_c) - model.level(code, temperature_c, 0.0))
 
     # ------------------------------------------------------------------------------
@@ -174,9 +190,9 @@ def main():
         wakes = measure.false_wakes(edges, zeros, RECORD_START, BIT_US)
         peak = float(np.max(trace[trace[:, 0] > RECORD_START, 1]))
         curve.append((level, wakes, peak))
-        if level == INTERFERER_MV:
-            fit.print_figure("false_wakes_off", wakes)
-            fit.print_figure("peak_off_mv", peak)
+    edges, trace = model.run(record_rows(zeros, 0.0, INTERFERER_MV, code), stop, seed=1, trace_every=TRACE_EVERY)
+    fit.print_figure("false_wakes_off", measure.false_wakes(edges, zeros, RECORD_START, BIT_US))
+    fit.print_figure("peak_off_mv", float(np.max(trace[trace[:, 0] > RECORD_START, 1])))
     with open(os.path.join(folder, "false_wakes.csv"), "w") as handle:
         handle.write("# false wakes in 2,000 RF-off bits against interferer level, written by benches/record.py\n")
         handle.write(f"# corner {env['SIGNOFF_CORNER']}, code {code}, offset {INTERFERER_KHZ} kHz\n")

@@ -8,11 +8,22 @@ module chain_bench;
 
     import model_parameters::*;
 
-    localparam integer ROWS = 65536;
+    localparam integer ROWS     = 65536;
+    localparam real    CLOCK_NS = 30517.578125;    // 32.768 kHz
 
     logic       tick;
     logic       enable;
     logic [4:0] code;
+    logic [4:0] applied;
+    logic       clk;
+    logic       rst_n;
+    logic       cal;
+    logic [4:0] search_code;
+    logic       done;
+    logic       fail;
+    logic       searching;
+    logic       last_done;
+    real        search_us;
     real        carrier_mv;
     real        interferer_mv;
     logic       wake;
@@ -35,10 +46,29 @@ module chain_bench;
     integer steps;
     logic   last_wake;
 
+    // -------------------------------------------------------------------------
+    // Chip: threshold search beside the chain
+    // -------------------------------------------------------------------------
+
+    // Once cal has been raised the search owns the code, and the stimulus
+    // rows keep only the RF and the enable.
+    assign applied = searching ? search_code : code;
+
+    threshold_search search (
+        .clk   (clk),
+        .rst_n (rst_n),
+        .en    (enable),
+        .cal   (cal),
+        .wake  (wake),
+        .code  (search_code),
+        .done  (done),
+        .fail  (fail)
+    );
+
     saswur_chain chain (
         .tick          (tick),
         .enable        (enable),
-        .code          (code),
+        .code          (applied),
         .carrier_mv    (carrier_mv),
         .interferer_mv (interferer_mv),
         .wake          (wake),
@@ -112,6 +142,32 @@ module chain_bench;
         carrier_mv    = 0.0;
         interferer_mv = 0.0;
         last_wake     = 1'b0;
+        clk           = 1'b0;
+        rst_n         = 1'b0;
+        cal           = 1'b0;
+        searching     = 1'b0;
+        last_done     = 1'b0;
+    end
+
+    always #(CLOCK_NS / 2.0) clk = ~clk;
+
+    // reset, then a cal pulse of two clocks at +search_us=TIME
+    initial begin
+        #1000 rst_n = 1'b1;
+        if ($value$plusargs("search_us=%f", search_us)) begin
+            #(search_us * 1.0e3 - 1000.0);
+            @(negedge clk);
+            searching = 1'b1;
+            cal       = 1'b1;
+            repeat (2) @(negedge clk);
+            cal       = 1'b0;
+        end
+    end
+
+    always @(posedge clk) begin
+        if (searching && done && !last_done)
+            $display("bench: search done code %0d fail %0d at %.3f us", search_code, fail, $realtime * 1.0e-3);
+        last_done <= done;
     end
 
     // -------------------------------------------------------------------------
