@@ -219,6 +219,39 @@ echo "compression_pct = $&compression_pct"
     return figures(log, names), cpu_seconds(log)
 
 
+def bare_filter_run(folder):
+    """AC response of the core with its bias alone, as in the carrier run."""
+    body = SUPPLY + """
+Rboard       rfin     0        50
+Vdrive       drive    0        dc 0 ac 1
+Gact         0        act      drive 0  1n
+Grep         rep      0        drive 0  1n
+.option method=gear reltol=1e-4
+.control
+let bare_cutoff_khz = 0
+let bare_gain = 0
+let bare_quality = 0
+optran 0 1 1 1u 1m 0
+op
+ac dec 40 100 10meg
+let response = (v(outp) - v(outn)) / (v(rep) - v(act))
+let hmag  = mag(response)
+let hnorm = hmag / hmag[0]
+let hph   = cph(response) * 180 / pi
+meas ac f3db when hnorm=0.70711 fall=1
+meas ac f90  when hph=-90 fall=1
+meas ac h90  find hnorm at=f90
+let bare_cutoff_khz = f3db / 1e3
+let bare_gain = hmag[0]
+let bare_quality = h90
+echo "bare_cutoff_khz = $&bare_cutoff_khz"
+echo "bare_gain = $&bare_gain"
+echo "bare_quality = $&bare_quality"
+""" + CPU_LINE + ".endc\n.end\n"
+    log = run_deck("bare_filter", body, folder)
+    return figures(log, ["bare_cutoff_khz", "bare_gain", "bare_quality"]), cpu_seconds(log)
+
+
 def dac_run(folder):
     """RF-off filter output at every code, from a slow code staircase."""
     body = SUPPLY + STAIRCASE + """
@@ -418,6 +451,42 @@ def settle(time, value, stop, span, width=0.1):
     return level, -half / math.log(ratio)
 
 
+def area(time, value, start, stop):
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 10:
+        raise ValueError(f"no samples between {start} and {stop} us")
+    t, v = time[inside], value[inside]
+    return float(np.sum(0.5 * (v[1:] + v[:-1]) * np.diff(t)))
+
+
+def rise_time(time, value, start, stop, rest, level):
+    """Time constant of a rise from rest to level, by the area it lacks.
+
+    A first-order pole of this time constant delivers the same charge to
+    the filter over the segment as the leg does.
+    """
+    step = level - rest
+    if step == 0:
+        raise ValueError("a rise of zero has no time constant")
+    return (level * (stop - start) - area(time, value, start, stop)) / step
+
+
+def fall_time(time, value, start, stop, rest, level):
+    """Time constant of a recovery from level to rest, by its area.
+
+    The recovery cut off at stop is completed by the exponential tail of
+    its last microsecond.
+    """
+    step = level - rest
+    if step == 0:
+        raise ValueError("a fall of zero has no time constant")
+    left = window_mean(time, value, stop, 0.1) - rest
+    _, tail = settle(time, value, stop, min(1.0, (stop - start) / 2))
+    if not math.isfinite(tail):
+        raise ValueError(f"the recovery before {stop} us has no exponential tail")
+    return (area(time, value, start, stop) - rest * (stop - start) + left * tail) / step
+
+
 # ------------------------------------------------------------------------------
 # Fits
 # ------------------------------------------------------------------------------
@@ -434,7 +503,7 @@ def fit_detector(step25, step40, drain_ut, thermal):
     """Slope factor and feedthrough that give both measured steps."""
     if step25 <= 0 or step40 <= step25:
         raise ValueError(f"detector steps {step25} and {step40} mV cannot be fitted")
-    slopes = np.linspace(1.0, 2.5, 601)[:, None]
+    slopes = np.linspace(1.0, 4.0, 1201)[:, None]
     throughs = np.linspace(-1.0, 0.7, 681)[None, :]
     with np.errstate(invalid="ignore", divide="ignore"):
         low = detector_step(25.0, slopes, throughs, drain_ut, thermal)

@@ -13,9 +13,9 @@ import chain_fit as fit
 
 # 25 mV long enough to fit its settled step, a recovery without carrier,
 # then the 40 mV step that the filter output is compared on.
-LOW_START,  LOW_STOP  = 0.5, 3.0
-HIGH_START, HIGH_STOP = 12.0, 18.0
-STOP_US               = 21.0
+LOW_START,  LOW_STOP  = 0.5, 2.5
+HIGH_START, HIGH_STOP = 10.0, 15.0
+STOP_US               = 18.0
 SEGMENTS              = [(LOW_START, LOW_STOP, 25), (HIGH_START, HIGH_STOP, 40)]
 
 WINDOW_US = 0.2
@@ -35,7 +35,8 @@ def output_step(time_us, output_mv):
 def block_figures(folder, temperature_c):
     """Every block run of the fit, with the CPU seconds they took."""
     blocks, seconds = {}, 0.0
-    for run in [fit.filter_run, fit.dac_run, fit.comparator_run, fit.noise_run, fit.ripple_run]:
+    for run in [fit.filter_run, fit.bare_filter_run, fit.dac_run, fit.comparator_run, fit.noise_run,
+                fit.ripple_run]:
         values, cpu = run(folder)
         blocks.update(values)
         seconds += cpu
@@ -44,14 +45,14 @@ def block_figures(folder, temperature_c):
     blocks.update(values)
     seconds += cpu
 
+    # The 25 mV level is extrapolated, the 40 mV one has settled.
     rest = fit.window_mean(time_us, leg_mv, LOW_START, WINDOW_US)
     low, _ = fit.settle(time_us, leg_mv, LOW_STOP, 1.0)
-    high, rise = fit.settle(time_us, leg_mv, HIGH_STOP, 2.0)
-    _, fall = fit.settle(time_us, leg_mv, STOP_US, 2.4)
+    high = fit.window_mean(time_us, leg_mv, HIGH_STOP, WINDOW_US)
     blocks["step25_mv"]   = low - rest
     blocks["step40_mv"]   = high - rest
-    blocks["leg_rise_us"] = rise
-    blocks["leg_fall_us"] = fall
+    blocks["leg_rise_us"] = fit.rise_time(time_us, leg_mv, HIGH_START, HIGH_STOP, rest, high)
+    blocks["leg_fall_us"] = fit.fall_time(time_us, leg_mv, HIGH_STOP, STOP_US, rest, high)
     blocks["chain_step_mv"] = output_step(time_us, output_mv)
     for name in ["leg_rise_us", "leg_fall_us"]:
         if not 0.05 < blocks[name] < 20:
@@ -66,7 +67,12 @@ def main():
     binary = fit.model_binary()
 
     blocks, seconds = block_figures(folder, temperature_c)
+    # The transistor step runs without the DAC and the comparator, so the
+    # model it is compared with takes the filter of the same circuit.
     values = fit.fit(blocks, temperature_c)
+    values["cutoff_khz"] = blocks["bare_cutoff_khz"]
+    values["quality"] = blocks["bare_quality"]
+    values["gain"] = blocks["bare_gain"]
     values["noise_on"] = 0
     values["ripple_on"] = 0
     parameters = os.path.join(folder, "model.params")
@@ -81,7 +87,7 @@ def main():
     # ------------------------------------------------------------------------------
 
     for name in ["vd0_ut", "step25_mv", "step40_mv", "leg_rise_us", "leg_fall_us", "cutoff_khz",
-                 "quality", "gain", "compression_pct", "trip_mv", "release_mv", "rise_delay_us",
+                 "quality", "gain", "bare_cutoff_khz", "bare_quality", "compression_pct", "trip_mv", "release_mv", "rise_delay_us",
                  "fall_delay_us", "noise_output_mv", "ripple_residue_mv", "ripple_shift_mv"]:
         fit.print_figure(name, blocks[name])
     fit.print_figure("slope_factor", values["slope_factor"])

@@ -61,13 +61,12 @@ def block_figures(folder):
     seconds += cpu
     (low_start, low_stop, _), (high_start, high_stop, _) = SEGMENTS
     rest = fit.window_mean(time_us, leg_mv, low_start, 0.2)
-    low, _ = fit.settle(time_us, leg_mv, low_stop, 1.0)
-    high, rise = fit.settle(time_us, leg_mv, high_stop, 1.2)
-    _, fall = fit.settle(time_us, leg_mv, STOP_US, 2.4)
+    low, _ = fit.settle(time_us, leg_mv, low_stop, low_stop - low_start - 0.2)
+    high, _ = fit.settle(time_us, leg_mv, high_stop, high_stop - high_start - 0.2)
     blocks["step25_mv"] = low - rest
     blocks["step40_mv"] = high - rest
-    blocks["leg_rise_us"] = rise
-    blocks["leg_fall_us"] = fall
+    blocks["leg_rise_us"] = fit.rise_time(time_us, leg_mv, high_start, high_stop, rest, high)
+    blocks["leg_fall_us"] = fit.fall_time(time_us, leg_mv, high_stop, STOP_US, rest, high)
     for name in ["leg_rise_us", "leg_fall_us"]:
         if not 0.05 < blocks[name] < 20:
             raise ValueError(f"{name} of {blocks[name]} us is no first-order time constant")

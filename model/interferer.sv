@@ -20,7 +20,6 @@ module interferer (
     initial begin
         offset_hz   = lookup("interferer_offset_khz") * 1.0e3;
         on          = lookup("interferer_on");
-        envelope_mv = 0.0;
     end
 
     // |A + B exp(j 2 pi df t)|
@@ -30,7 +29,7 @@ module interferer (
         return square > 0.0 ? $sqrt(square) : 0.0;
     endfunction
 
-    always @(posedge tick)
-        envelope_mv <= beat(carrier_mv, on > 0.5 ? interferer_mv : 0.0, time_s);
+    // not registered, so the envelope adds no step of latency
+    assign envelope_mv = beat(carrier_mv, on > 0.5 ? interferer_mv : 0.0, time_s);
 
 endmodule
