@@ -1053,3 +1053,75 @@ code in all 16 runs. They need a counter of 5 bits, two flip-flops more, and
 stretch the longest search from 287 to 1,127 clocks (34 ms). The
 search keeps 8 repeats until the architecture changes, and this is still
 open.
+
+15 Chain model
+==============
+
+15.1 Ripple source at zero amplitude
+------------------------------------
+
+The model bench's block decks shared one supply with a ripple source whose
+pulse kept its 62.5 ns period when its amplitude was zero. Every corner of
+that pulse is a breakpoint, so the filter's 2 ms ramp crawled and was
+stopped after about 12 CPU minutes and 1.9 GB. The period is now 1 s when
+the ripple is off, as in the receiver benches.
+
+15.2 AC source left on the supply
+---------------------------------
+
+The supply source was given an AC value for the .noise run, and the filter's
+AC response then read 110 kHz and a Q of 0.59 in place of 81.5 kHz and 0.697.
+Only the noise deck gives the supply an AC value now.
+
+15.3 Integrated noise taken as a power
+--------------------------------------
+
+ngspice's onoise_total is an rms voltage. Its square root read 26 mV for the
+0.70 mV at the filter output.
+
+15.4 Staircase with noise picks a code one low
+----------------------------------------------
+
+With the model's noise on, the code staircase released wake at code 17 on a
+noise dip, and the hysteresis held it low, so the records ran at code 19
+with 1.75 mV of release margin. The staircase is noiseless now, as in the
+transistor benches, and the records take their code from threshold_search
+beside the model with noise on.
+
+15.5 Stuck wake hid the false wakes
+-----------------------------------
+
+An interferer present from enable raised wake before the record began, and
+wake stayed high through all of it, so no rise was counted. The interferer
+now starts with the record, and a wake that enters the record high counts as
+one false wake.
+
+15.6 Feedback pair range
+------------------------
+
+With the feedback pair given twice the input pairs' range, the filter's
+static transfer is exactly linear at a gain of 2, so the fit of the input
+range to the measured compression returned the edge of its grid. The
+feedback pair now has four times the input pairs' range.
+
+15.7 Model step low by 12 to 17 percent
+---------------------------------------
+
+The first fit took the leg's time constant from three points of its rise
+(1.38 us) and the filter from the AC run with the DAC and comparator on its
+outputs (81.5 kHz, Q 0.697). The transistor step runs without them, and the
+bare core's AC run reads 87.9 kHz and 0.725. The leg also rises with a short
+delay, then faster than one pole. The model's 40 mV step read 12 to 17% under
+the transistors. The leg poles are now taken from the area of their
+approach (1.21 us rising, 1.73 us falling at tt), and the step is compared
+with a model whose filter comes from the bare core's AC run, which put the
+model within 3% over the 5 to 7 us after the step in a fit of the same run.
+
+15.8 Carrier runs over their budget
+-----------------------------------
+
+At reltol 1e-4 the carrier took about 32,000 points a microsecond at 3.5 ms
+each, so the model bench's 8.5 us of carrier cost 940 s and the whole bench
+17 CPU minutes against 10, and the record bench 7 minutes against 4. The
+carrier runs now use the receiver benches' tolerances, and the model bench's
+carrier is 7 us.

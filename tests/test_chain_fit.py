@@ -107,3 +107,33 @@ def test_garbled_curve_fails():
         false_wakes.read_curve(os.path.join(CASES, "false_wakes_garbled.csv"))
     with pytest.raises(ValueError):
         false_wakes.read_curve(os.path.join(CASES, "empty.dat"))
+
+
+# ------------------------------------------------------------------------------
+# Leg poles by the charge of their approach
+# ------------------------------------------------------------------------------
+
+def test_rise_time_of_an_exponential():
+    time, value = exponential(20.0, 0.8, start=1.0, stop=9.0)
+    assert fit.rise_time(time, value, 1.0, 9.0, 0.0, 20.0) == pytest.approx(0.8, rel=0.02)
+
+
+def test_fall_time_completes_its_tail():
+    time = np.linspace(0, 3.0, 3001)
+    value = 5.0 + 20.0 * np.exp(-time / 1.5)
+    # cut off at 3 us, 13% of the step is still to come
+    assert fit.fall_time(time, value, 0.0, 3.0, 5.0, 25.0) == pytest.approx(1.5, rel=0.03)
+
+
+def test_slow_rise_reads_longer_than_fast():
+    fast_time, fast = exponential(20.0, 0.5, start=0.0, stop=8.0)
+    slow_time, slow = exponential(20.0, 1.5, start=0.0, stop=8.0)
+    fast_tau = fit.rise_time(fast_time, fast, 0.0, 8.0, 0.0, 20.0)
+    slow_tau = fit.rise_time(slow_time, slow, 0.0, 8.0, 0.0, 20.0)
+    assert slow_tau == pytest.approx(3 * fast_tau, rel=0.05)
+
+
+def test_zero_step_has_no_time_constant():
+    time, value = exponential(0.0, 1.0)
+    with pytest.raises(ValueError):
+        fit.rise_time(time, value, 1.0, 5.0, 0.0, 0.0)
