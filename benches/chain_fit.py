@@ -167,16 +167,16 @@ CPU_LINE = "shell python3 $ROOT/benches/cpu_time.py\n"
 # Block runs
 # ------------------------------------------------------------------------------
 
-def filter_run(folder):
+def filter_run(folder, ramp_ms=2.0):
     """AC response and DC transfer of the filter at code 16."""
 
     # The comparator is held latched low by the drive for the operating
     # point, because on its balanced branch its input loading moves the
     # cutoff, and it sleeps through the ramp.
     loads = LOADS.replace("Vsleep       sleep    0        0", "Vsleep       sleep    0        {vdd}")
-    body = SUPPLY + loads + """
+    body = SUPPLY + loads + ("""
 Rboard       rfin     0        50
-Vdrive       drive    0        dc 0.5 ac 1 PWL(0 0.5 20u 0.5 2.02m -6)
+Vdrive       drive    0        dc 0.5 ac 1 PWL(0 0.5 20u 0.5 {ramp_ms + 0.02}m -6)
 Gact         0        act      drive 0  1n
 Grep         rep      0        drive 0  1n
 .csparam vdd_level = {vdd}
@@ -204,7 +204,7 @@ echo "cutoff_khz = $&cutoff_khz"
 echo "gain = $&gain"
 echo "quality = $&quality"
 alter vsleep dc = 0
-tran 1u 2.02m
+tran 1u {ramp_ms + 0.02}m
 let vod = v(outp) - v(outn)
 let vin = v(rep) - v(act)
 meas tran vo_lo find vod when vin=-1m cross=1
@@ -213,7 +213,7 @@ meas tran vin40 find vin when vod=0.04 cross=1
 let gain_small      = (vo_hi - vo_lo) / 2m
 let compression_pct = 100 * (1 - 0.04 / (gain_small * vin40))
 echo "compression_pct = $&compression_pct"
-""" + CPU_LINE + ".endc\n.end\n"
+""" + CPU_LINE + ".endc\n.end\n").replace("{ramp_ms + 0.02}", f"{ramp_ms + 0.02:g}")
     log = run_deck("filter", body, folder)
     names = ["cutoff_khz", "gain", "quality", "compression_pct"]
     return figures(log, names), cpu_seconds(log)

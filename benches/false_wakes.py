@@ -29,7 +29,7 @@ def main():
     curve = read_curve(sys.argv[1])
     figure, axis = plt.subplots(figsize=(5, 3.2), dpi=110)
     axis.plot(curve[:, 0], curve[:, 1], "o-", color="tab:red")
-    axis.set_xlabel("interferer peak at the gate, mV (RF off)")
+    axis.set_xlabel("keyed interferer peak at the gate, mV (RF off)")
     axis.set_ylabel("false wakes in 2,000 bits")
     axis.grid(True, alpha=0.3)
     figure.text(0.01, 0.01, "model, typical corner, benches/record.py and benches/false_wakes.py", fontsize=6)

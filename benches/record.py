@@ -16,9 +16,11 @@ import record_measure as measure
 # ------------------------------------------------------------------------------
 
 # Short carrier segments, whose settled steps are extrapolated from the
-# leg's own exponential approach.
-SEGMENTS = [(0.5, 1.7, 25), (6.0, 7.5, 40)]
-STOP_US  = 10.0
+# leg's own exponential approach. The extrapolation reads about 10% over
+# the level the leg holds after 5 us, because the bias loop pulls the leg
+# back slowly once the fast rise is over.
+SEGMENTS = [(0.5, 1.7, 25), (6.0, 8.2, 40)]
+STOP_US  = 10.7
 
 BITS          = 2000
 BIT_US        = 10.0
@@ -29,7 +31,7 @@ TRACE_EVERY   = 10
 
 INTERFERER_MV     = 5.0
 INTERFERER_KHZ    = 50.0
-INTERFERER_LEVELS = [0.0, 4.0, 8.0, 12.0, 16.0, 20.0]
+INTERFERER_LEVELS = [0.0, 8.0, 10.0, 12.0, 14.0, 16.0, 20.0]
 
 PRESET_US = 5.0
 STEP_US   = 10.0
@@ -52,7 +54,7 @@ COOLED_C        = [50.0, 0.0]
 def block_figures(folder):
     blocks, seconds = {}, 0.0
     for run in [fit.filter_run, fit.dac_run, fit.comparator_run, fit.noise_run, fit.ripple_run]:
-        values, cpu = run(folder)
+        values, cpu = run(folder, ramp_ms=1.0) if run is fit.filter_run else run(folder)
         blocks.update(values)
         seconds += cpu
 
@@ -61,8 +63,8 @@ def block_figures(folder):
     seconds += cpu
     (low_start, low_stop, _), (high_start, high_stop, _) = SEGMENTS
     rest = fit.window_mean(time_us, leg_mv, low_start, 0.2)
-    low, _ = fit.settle(time_us, leg_mv, low_stop, low_stop - low_start - 0.2)
-    high, _ = fit.settle(time_us, leg_mv, high_stop, high_stop - high_start - 0.2)
+    low, _ = fit.settle(time_us, leg_mv, low_stop, 0.9)
+    high, _ = fit.settle(time_us, leg_mv, high_stop, 1.0)
     blocks["step25_mv"] = low - rest
     blocks["step40_mv"] = high - rest
     blocks["leg_rise_us"] = fit.rise_time(time_us, leg_mv, high_start, high_stop, rest, high)
@@ -119,14 +121,16 @@ class Model:
         return middle + (self.values[f"dac_mv_{code}"] - middle) * self.ratio(celsius) + offset + shift
 
 
-def record_rows(bits, carrier_mv, interferer_mv, code):
+def record_rows(bits, carrier_mv, interferer_mv, code, keyed=None):
+    """Stimulus of a record, the interferer on from its start or keyed by bits."""
     rows = [(0.0, 0, 0, code, 1)]
     level = None
     for index, bit in enumerate(bits):
         peak = carrier_mv if bit else 0
-        if peak != level:
-            rows.append((RECORD_START + index * BIT_US, peak, interferer_mv, code, 1))
-            level = peak
+        other = interferer_mv if keyed is None or keyed[index] else 0
+        if (peak, other) != level:
+            rows.append((RECORD_START + index * BIT_US, peak, other, code, 1))
+            level = (peak, other)
     return rows
 
 
@@ -182,18 +186,22 @@ def main():
         fit.print_figure(f"one_low_mv_{label}", float(np.min(levels[bits == 1])))
         fit.print_figure(f"zero_high_mv_{label}", float(np.max(levels[bits == 0])))
 
+    # With RF off the interferer is a second transmitter keyed by its own
+    # bits, so each of its bursts can wake the receiver.
     zeros = np.zeros(BITS, dtype=int)
+    keyed = np.random.RandomState(RECORD_SEED + 1).randint(0, 2, BITS)
     curve = []
     for level in INTERFERER_LEVELS:
-        edges, trace = model.run(record_rows(zeros, 0.0, level, code), stop, seed=2, trace_every=TRACE_EVERY)
+        edges, trace = model.run(record_rows(zeros, 0.0, level, code, keyed), stop, seed=2, trace_every=TRACE_EVERY)
         wakes = measure.false_wakes(edges, zeros, RECORD_START, BIT_US)
         peak = float(np.max(trace[trace[:, 0] > RECORD_START, 1]))
         curve.append((level, wakes, peak))
-    edges, trace = model.run(record_rows(zeros, 0.0, INTERFERER_MV, code), stop, seed=1, trace_every=TRACE_EVERY)
+    edges, trace = model.run(record_rows(zeros, 0.0, INTERFERER_MV, code, keyed), stop, seed=1,
+                             trace_every=TRACE_EVERY)
     fit.print_figure("false_wakes_off", measure.false_wakes(edges, zeros, RECORD_START, BIT_US))
     fit.print_figure("peak_off_mv", float(np.max(trace[trace[:, 0] > RECORD_START, 1])))
     with open(os.path.join(folder, "false_wakes.csv"), "w") as handle:
-        handle.write("# false wakes in 2,000 RF-off bits against interferer level, written by benches/record.py\n")
+        handle.write("# false wakes in 2,000 RF-off bits against a keyed interferer's level, written by benches/record.py\n")
         handle.write(f"# corner {env['SIGNOFF_CORNER']}, code {code}, offset {INTERFERER_KHZ} kHz\n")
         handle.write("interferer_mv,false_wakes,peak_mv\n")
         for level, wakes, peak in curve:
