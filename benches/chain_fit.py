@@ -51,7 +51,8 @@ def write_spiceinit(folder):
     lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
     for name in ["mosvar", "psp103", "psp103_nqs", "r3_cmc"]:
         lines.append(f"osdi {osdi}/{name}.osdi")
-    lines.append("optran 0 0 0 1u 1m 0")
+    # as the receiver's sign-off set-up, sources ramped over 100 us
+    lines.append("optran 0 0 0 1u 1m 100u")
     with open(os.path.join(folder, ".spiceinit"), "w") as handle:
         handle.write("\n".join(lines) + "\n")
 
