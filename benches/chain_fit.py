@@ -51,8 +51,8 @@ def write_spiceinit(folder):
     lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
     for name in ["mosvar", "psp103", "psp103_nqs", "r3_cmc"]:
         lines.append(f"osdi {osdi}/{name}.osdi")
-    # as the receiver's sign-off set-up, sources ramped over 100 us
-    lines.append("optran 0 0 0 1u 1m 100u")
+    # Newton, gmin and source stepping, then the sign-off set-up's ramped transient
+    lines.append("optran 0 1 1 1u 1m 100u")
     with open(os.path.join(folder, ".spiceinit"), "w") as handle:
         handle.write("\n".join(lines) + "\n")
 
@@ -501,20 +501,26 @@ def detector_step(amplitude, slope, feedthrough, drain_ut, thermal):
 
 
 def fit_detector(step25, step40, drain_ut, thermal):
-    """Slope factor and feedthrough that give both measured steps."""
+    """Slope factor and feedthrough that give both measured steps.
+
+    The 40 mV step is held within 1%, because the chain step and the
+    records ride on it, and the 25 mV step, which is extrapolated from a
+    short segment, within 15%. Returns both and the 25 mV miss in percent.
+    """
     if step25 <= 0 or step40 <= step25:
         raise ValueError(f"detector steps {step25} and {step40} mV cannot be fitted")
     slopes = np.linspace(1.0, 4.0, 1201)[:, None]
     throughs = np.linspace(-1.0, 0.7, 681)[None, :]
     with np.errstate(invalid="ignore", divide="ignore"):
-        low = detector_step(25.0, slopes, throughs, drain_ut, thermal)
-        high = detector_step(40.0, slopes, throughs, drain_ut, thermal)
-        error = ((low - step25) / step25) ** 2 + ((high - step40) / step40) ** 2
+        low = (detector_step(25.0, slopes, throughs, drain_ut, thermal) - step25) / step25
+        high = (detector_step(40.0, slopes, throughs, drain_ut, thermal) - step40) / step40
+        error = 100 * high ** 2 + low ** 2
     error = np.where(np.isfinite(error), error, np.inf)
     row, column = np.unravel_index(np.argmin(error), error.shape)
-    if not np.isfinite(error[row, column]) or error[row, column] > 1e-3:
-        raise ValueError(f"detector fit misses by {math.sqrt(error[row, column]) * 100:.1f} %")
-    return float(slopes[row, 0]), float(throughs[0, column])
+    if not np.isfinite(error[row, column]) or abs(high[row, column]) > 0.01 or abs(low[row, column]) > 0.15:
+        raise ValueError(f"detector fit misses 40 mV by {high[row, column] * 100:.1f} % "
+                         f"and 25 mV by {low[row, column] * 100:.1f} %")
+    return float(slopes[row, 0]), float(throughs[0, column]), float(100 * low[row, column])
 
 
 def fit_input_range(compression_pct, gain, output_mv=40.0):
@@ -540,7 +546,8 @@ def parameter_file(path, values):
 def fit(blocks, temperature_c):
     """Model parameters from the block figures of one corner."""
     thermal = thermal_mv(temperature_c)
-    slope, through = fit_detector(blocks["step25_mv"], blocks["step40_mv"], blocks["vd0_ut"], thermal)
+    slope, through, miss = fit_detector(blocks["step25_mv"], blocks["step40_mv"], blocks["vd0_ut"], thermal)
+    blocks["fit_miss25_pct"] = miss
     input_range = fit_input_range(blocks["compression_pct"], blocks["gain"])
     pair_range = 2 * PAIR_SLOPE * thermal
     values = {

@@ -86,7 +86,7 @@ def main():
     # Figures
     # ------------------------------------------------------------------------------
 
-    for name in ["vd0_ut", "step25_mv", "step40_mv", "leg_rise_us", "leg_fall_us", "cutoff_khz",
+    for name in ["vd0_ut", "step25_mv", "step40_mv", "fit_miss25_pct", "leg_rise_us", "leg_fall_us", "cutoff_khz",
                  "quality", "gain", "bare_cutoff_khz", "bare_quality", "compression_pct", "trip_mv", "release_mv", "rise_delay_us",
                  "fall_delay_us", "noise_output_mv", "ripple_residue_mv", "ripple_shift_mv"]:
         fit.print_figure(name, blocks[name])

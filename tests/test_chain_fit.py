@@ -70,9 +70,10 @@ def test_detector_fit_recovers_its_parameters():
     thermal = fit.thermal_mv(27.0)
     low = float(fit.detector_step(25.0, 1.4, 0.1, 1.45, thermal))
     high = float(fit.detector_step(40.0, 1.4, 0.1, 1.45, thermal))
-    slope, through = fit.fit_detector(low, high, 1.45, thermal)
+    slope, through, miss = fit.fit_detector(low, high, 1.45, thermal)
     assert slope == pytest.approx(1.4, abs=0.01)
     assert through == pytest.approx(0.1, abs=0.01)
+    assert abs(miss) < 0.5
 
 
 def test_detector_steps_in_the_wrong_order_fail():
