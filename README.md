@@ -128,6 +128,19 @@ Runs outside CI (crossings, a longer staircase step, start-up after sleep and
 with a burst) are in doc/design_review.rst section 5 and doc/crossings.rst.
 The CPU time of each bench is in doc/run_times.rst.
 
+The real-number model of the chain (model/, `make model`) runs in Icarus
+Verilog and Verilator with identical records. Its parameters come from
+block runs that the model and record benches make at their own corner
+through the extracted core. The model bench compares the model with the
+transistors on the 40 mV step, 5 us into the carrier, and printed
+step_error_pct of -1.5, -0.8 and -1.5% at tt, ss_cold and ff_hot. The
+detector rows detector_drain and detector_step are now printed by that
+bench (model.vd0_ut, model.step40_mv), and benches/detector.sp stays a
+`make detector` target. Every figure of the record bench (record.*) and
+doc/false_wakes.png comes from the model. These are 2,000-bit records with
+ripple, noise from .noise and an interferer, at the code that
+threshold_search finds beside the model.
+
 ## 4 Use
 
 Two commands set up a fresh machine. The first runs the receiver decoding
