@@ -1125,3 +1125,28 @@ each, so the model bench's 8.5 us of carrier cost 940 s and the whole bench
 17 CPU minutes against 10, and the record bench 7 minutes against 4. The
 carrier runs now use the receiver benches' tolerances, and the model bench's
 carrier is 7 us.
+
+15.9 40 mV record misses on late releases
+-----------------------------------------
+
+The 2,000-bit record at 40 mV with ripple, noise and a 5 mV interferer
+50 kHz off read 48 bit errors at tt and 403 at ss_cold, every one a 0 bit
+sampled high after a burst (runs record_tt5 and record_ss1, model). Without
+noise and interferer the model's wake falls 8.5 us after a burst at tt,
+against 7.2 us in the transistor decode, and the noise (0.70 mV rms) spreads
+the fall by about a microsecond either way, past the 9.5 us sample. Within
+the 3 us after the carrier of the model bench's step the model follows the
+transistors' filter output to about 1 mV, so the difference lies in the
+later recovery. The model holds the leg step constant under a long
+carrier, while the carrier-grid runs read the leg step after 20 us of
+carrier well under its value after 5 us. That sag is not yet measured, and
+the row stands open.
+
+15.10 Vref width fault stops the filter run
+-------------------------------------------
+
+With the vref diode as wide as the level shifter, vref sits at 0.382 V in
+place of about 0.439 V at tt, and the filter's output no longer reaches
+40 mV on the block run's ramp, so the compression measure fails and the
+record bench exits with an error before its records (run fault_tt1 on a
+patched copy). The record row is then not measured, which fails it.
