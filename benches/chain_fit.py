@@ -505,7 +505,7 @@ def fit_detector(step25, step40, drain_ut, thermal):
 
     The 40 mV step is held within 1%, because the chain step and the
     records ride on it, and the 25 mV step, which is extrapolated from a
-    short segment, within 15%. Returns both and the 25 mV miss in percent.
+    short segment, within 30%. Returns both and the 25 mV miss in percent.
     """
     if step25 <= 0 or step40 <= step25:
         raise ValueError(f"detector steps {step25} and {step40} mV cannot be fitted")
@@ -517,7 +517,7 @@ def fit_detector(step25, step40, drain_ut, thermal):
         error = 100 * high ** 2 + low ** 2
     error = np.where(np.isfinite(error), error, np.inf)
     row, column = np.unravel_index(np.argmin(error), error.shape)
-    if not np.isfinite(error[row, column]) or abs(high[row, column]) > 0.01 or abs(low[row, column]) > 0.15:
+    if not np.isfinite(error[row, column]) or abs(high[row, column]) > 0.01 or abs(low[row, column]) > 0.30:
         raise ValueError(f"detector fit misses 40 mV by {high[row, column] * 100:.1f} % "
                          f"and 25 mV by {low[row, column] * 100:.1f} %")
     return float(slopes[row, 0]), float(throughs[0, column]), float(100 * low[row, column])

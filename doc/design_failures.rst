@@ -1134,13 +1134,17 @@ The 2,000-bit record at 40 mV with ripple, noise and a 5 mV interferer
 sampled high after a burst (runs record_tt5 and record_ss1, model). Without
 noise and interferer the model's wake falls 8.5 us after a burst at tt,
 against 7.2 us in the transistor decode, and the noise (0.70 mV rms) spreads
-the fall by about a microsecond either way, past the 9.5 us sample. Within
-the 3 us after the carrier of the model bench's step the model follows the
-transistors' filter output to about 1 mV, so the difference lies in the
-later recovery. The model holds the leg step constant under a long
-carrier, while the carrier-grid runs read the leg step after 20 us of
-carrier well under its value after 5 us. That sag is not yet measured, and
-the row stands open.
+the fall by about a microsecond either way, past the 9.5 us sample.
+
+The model follows the transistors' filter output to about 1 mV over the
+3 us after the carrier of the model bench's step. Driven with the 20 us
+burst of the decode bench at its code, it holds 39 mV to the end of the
+burst, while the decode run's filter output (extracted core, the step-time
+record at tt) peaks at 32.8 mV after 10 us and sags to 20.2 mV by the end
+of the carrier, so its release comes early. The carrier-grid item reads the
+leg step after 20 us of carrier at 13.6 mV on the benches' grid and 19.9 mV
+on a fine one, so the sag is at least partly the grid's. Until a fine-grid
+run settles it, the model's late release stands, and the row stays open.
 
 15.10 Vref width fault stops the filter run
 -------------------------------------------
