@@ -96,6 +96,7 @@ def main():
     fit.print_figure("model_step_mv", model_step)
     fit.print_figure("chain_step_mv", chain_step)
     fit.print_figure("step_error_pct", 100 * (model_step - chain_step) / chain_step)
+    fit.print_figure("simulation_minutes", seconds / 60)
     fit.print_figure("cpu_minutes", fit.cpu_minutes())
 
 

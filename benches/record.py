@@ -3,7 +3,6 @@
 # ==============================================================================
 
 import os
-import resource
 import sys
 
 import numpy as np
@@ -266,6 +265,7 @@ def main():
     fit.print_figure("misjudged_at_repeated_pct", 100 * (1 - (1 - misjudged["at"]) ** REPEATS))
 
     fit.print_figure("model_runs", model.count)
+    fit.print_figure("simulation_minutes", seconds / 60)
     fit.print_figure("cpu_minutes", fit.cpu_minutes())
 
 
