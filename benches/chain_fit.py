@@ -44,15 +44,21 @@ def environment():
     return {name: os.environ[name] for name in names}
 
 
-def write_spiceinit(folder):
-    """The kit's device libraries, one thread and the sign-off start-up."""
+# The sign-off set-up's ramped transient operating point first. Where it
+# stops with a time step too small, gmin and source stepping come back.
+# Stepping first is no default, because at ss_cold it lands in a state whose
+# .noise reads a fifteenth of the ramped one.
+STARTS = ["optran 0 0 0 1u 1m 100u", "optran 0 1 1 1u 1m 100u"]
+
+
+def write_spiceinit(folder, start=STARTS[0]):
+    """The kit's device libraries, one thread and the operating point start."""
     pdk = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2")
     osdi = os.path.join(pdk, "libs.tech", "ngspice", "osdi")
     lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
     for name in ["mosvar", "psp103", "psp103_nqs", "r3_cmc"]:
         lines.append(f"osdi {osdi}/{name}.osdi")
-    # Newton, gmin and source stepping, then the sign-off set-up's ramped transient
-    lines.append("optran 0 1 1 1u 1m 100u")
+    lines.append(start)
     with open(os.path.join(folder, ".spiceinit"), "w") as handle:
         handle.write("\n".join(lines) + "\n")
 
@@ -62,20 +68,25 @@ def run_deck(name, body, folder):
     env = environment()
     work = os.path.join(folder, name)
     os.makedirs(work, exist_ok=True)
-    write_spiceinit(work)
     deck = os.path.join(work, name + ".sp")
     with open(deck, "w") as handle:
         handle.write(f"* {name} run of the chain fit\n")
         handle.write(f".include {env['SIGNOFF_HEADER']}\n")
         handle.write(f".include {env['SIGNOFF_NETLIST']}\n")
         handle.write(body.replace("$ROOT", ROOT))
-    result = subprocess.run(["ngspice", "-b", deck], cwd=work, capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    with open(os.path.join(work, name + ".log"), "w") as handle:
-        handle.write(log)
-    if result.returncode != 0 or re.search(r"^\s*(Error|error):", log, re.M):
-        raise RuntimeError(f"{name} run failed, see {work}/{name}.log")
-    return log
+
+    logs = ""
+    for attempt, start in enumerate(STARTS):
+        write_spiceinit(work, start)
+        result = subprocess.run(["ngspice", "-b", deck], cwd=work, capture_output=True, text=True)
+        log = result.stdout + result.stderr
+        logs += f"* start: {start}\n" + log
+        with open(os.path.join(work, name + ".log"), "w") as handle:
+            handle.write(logs)
+        if result.returncode == 0 and not re.search(r"^\s*(Error|error):", log, re.M):
+            # figures take the last value printed, the successful run's
+            return logs + f"\nstart_attempts = {attempt + 1}\n"
+    raise RuntimeError(f"{name} run failed from every start, see {work}/{name}.log")
 
 
 def figures(log, names):
