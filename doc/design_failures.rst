@@ -1154,3 +1154,14 @@ place of about 0.439 V at tt, and the filter's output no longer reaches
 40 mV on the block run's ramp, so the compression measure fails and the
 record bench exits with an error before its records (run fault_tt1 on a
 patched copy). The record row is then not measured, which fails it.
+
+15.11 Noise run at ss_cold from a stepped operating point
+---------------------------------------------------------
+
+With gmin and source stepping ahead of the ramped transient operating point,
+the .noise run at ss_cold read 0.039 mV at the filter output in place of
+0.60 mV, although the printed node voltages of both operating points agree
+to under a millivolt. The ramped start alone stops with a time step too
+small in the same deck at tt. Every block run now starts from the sign-off
+set-up's ramped operating point and falls back to stepping only where that
+fails. The record run record_ss1 still carried the low noise figure.
