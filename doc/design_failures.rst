@@ -1162,6 +1162,8 @@ With gmin and source stepping ahead of the ramped transient operating point,
 the .noise run at ss_cold read 0.039 mV at the filter output in place of
 0.60 mV, although the printed node voltages of both operating points agree
 to under a millivolt. The ramped start alone stops with a time step too
-small in the same deck at tt. Every block run now starts from the sign-off
-set-up's ramped operating point and falls back to stepping only where that
+small in the same deck at tt, and in the carrier deck at ss_cold it leaves
+the replica drain at 0.99 U_T in place of 1.56 U_T (run record_ss2). The
+noise run now starts from the ramped operating point and the other block
+runs from the stepped one, each falling back to the other start where it
 fails. The record run record_ss1 still carried the low noise figure.
