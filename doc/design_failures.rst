@@ -1130,8 +1130,8 @@ carrier is 7 us.
 -----------------------------------------
 
 The 2,000-bit record at 40 mV with ripple, noise and a 5 mV interferer
-50 kHz off read 48 bit errors at tt and 403 at ss_cold, every one a 0 bit
-sampled high after a burst (runs record_tt5 and record_ss1, model). Without
+50 kHz off read 48 bit errors at tt and 342 at ss_cold, every one a 0 bit
+sampled high after a burst (runs record_tt7 and record_ss3, model). Without
 noise and interferer the model's wake falls 8.5 us after a burst at tt,
 against 7.2 us in the transistor decode, and the noise (0.70 mV rms) spreads
 the fall by about a microsecond either way, past the 9.5 us sample.
