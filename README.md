@@ -133,7 +133,7 @@ Verilog and Verilator with identical records. Its parameters come from
 block runs that the model and record benches make at their own corner
 through the extracted core. The model bench compares the model with the
 transistors on the 40 mV step, 5 us into the carrier, and printed
-step_error_pct of -1.6, -0.8 and -1.5% at tt, ss_cold and ff_hot. The
+step_error_pct of -1.6, -1.1 and -1.5% at tt, ss_cold and ff_hot. The
 detector rows detector_drain and detector_step are now printed by that
 bench (model.vd0_ut, model.step40_mv), and benches/detector.sp stays a
 `make detector` target. Every figure of the record bench (record.*) and
