@@ -104,7 +104,7 @@ clean:
 
 MODEL_SOURCES := model/model_parameters.sv model/interferer.sv model/detector.sv \
                  model/noise.sv model/biquad.sv model/ripple.sv model/comparator.sv \
-                 model/saswur_chain.sv model/chain_bench.sv
+                 model/saswur_chain.sv rtl/threshold_search.sv model/chain_bench.sv
 
 model: build/model/chain.vvp build/model/chain
 
@@ -125,7 +125,7 @@ build/model/chain: $(MODEL_SOURCES)
 
 .PHONY: logic
 
-CHAIN_SOURCES := $(filter-out model/chain_bench.sv,$(MODEL_SOURCES))
+CHAIN_SOURCES := $(filter-out model/chain_bench.sv rtl/threshold_search.sv,$(MODEL_SOURCES))
 LOGIC_SOURCES := rtl/threshold_search.sv
 
 logic: build/logic/logic_bench build/logic/reset_test.vvp
@@ -164,7 +164,7 @@ test: cells layout flow
 # Recorded runs outside CI
 # ------------------------------------------------------------------------------
 
-.PHONY: startup-burst startup-sleep step-time crossings run-times plots
+.PHONY: startup-burst startup-sleep step-time crossings run-times detector false-wakes plots
 
 # Start-up at slow and cold with a 40 mV burst 200 us after enable.
 startup-burst: cells layout
@@ -206,3 +206,14 @@ plots: cells layout doc/core_layout.png
 	signoff sim signoff/saswur.toml filter --corner tt,ss_cold,ff_hot --out build/records/filter_plot
 	python3 benches/plot_filter.py doc/filter_response.png \
 	    $(FILTER_PLOT)/tt $(FILTER_PLOT)/ss_cold $(FILTER_PLOT)/ff_hot
+
+# Detector pair at the typical corner with its own fine carrier step.
+detector: cells layout
+	signoff sim benches/detector.toml detector --corner tt --out build/records/detector
+
+# False wakes against interferer level from the record bench at tt, for
+# the datasheet.
+false-wakes: cells layout model
+	signoff sim signoff/saswur.toml record --corner tt --out build/records/record
+	python3 benches/false_wakes.py \
+	    "$$(find build/records/record -name false_wakes.csv | head -n 1)" doc/false_wakes.png

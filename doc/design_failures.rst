@@ -1220,3 +1220,117 @@ The planted CMFB fault patches the cmfb schematic, which is part of the drawn
 core. Its build rebuilt the netlists only, so the stability bench simulated
 the unchanged extraction and the fault was not caught. The fault's build is
 now `make cells layout`, which draws and extracts the patched core.
+
+16 Chain model
+==============
+
+16.1 Ripple source at zero amplitude
+------------------------------------
+
+The model bench's block decks shared one supply with a ripple source whose
+pulse kept its 62.5 ns period when its amplitude was zero. Every corner of
+that pulse is a breakpoint, so the filter's 2 ms ramp crawled and was
+stopped after about 12 CPU minutes and 1.9 GB. The period is now 1 s when
+the ripple is off, as in the receiver benches.
+
+16.2 AC source left on the supply
+---------------------------------
+
+The supply source was given an AC value for the .noise run, and the filter's
+AC response then read 110 kHz and a Q of 0.59 in place of 81.5 kHz and 0.697.
+Only the noise deck gives the supply an AC value now.
+
+16.3 Integrated noise taken as a power
+--------------------------------------
+
+ngspice's onoise_total is an rms voltage. Its square root read 26 mV for the
+0.70 mV at the filter output.
+
+16.4 Staircase with noise picks a code one low
+----------------------------------------------
+
+With the model's noise on, the code staircase released wake at code 17 on a
+noise dip, and the hysteresis held it low, so the records ran at code 19
+with 1.75 mV of release margin. The staircase is noiseless now, as in the
+transistor benches, and the records take their code from threshold_search
+beside the model with noise on.
+
+16.5 Stuck wake hid the false wakes
+-----------------------------------
+
+An interferer present from enable raised wake before the record began, and
+wake stayed high through all of it, so no rise was counted. The interferer
+now starts with the record, and a wake that enters the record high counts as
+one false wake.
+
+16.6 Feedback pair range
+------------------------
+
+With the feedback pair given twice the input pairs' range, the filter's
+static transfer is exactly linear at a gain of 2, so the fit of the input
+range to the measured compression returned the edge of its grid. The
+feedback pair now has four times the input pairs' range.
+
+16.7 Model step low by 12 to 17 percent
+---------------------------------------
+
+The first fit took the leg's time constant from three points of its rise
+(1.38 us) and the filter from the AC run with the DAC and comparator on its
+outputs (81.5 kHz, Q 0.697). The transistor step runs without them, and the
+bare core's AC run reads 87.9 kHz and 0.725. The leg also rises with a short
+delay, then faster than one pole. The model's 40 mV step read 12 to 17% under
+the transistors. The leg poles are now taken from the area of their
+approach (1.21 us rising, 1.73 us falling at tt), and the step is compared
+with a model whose filter comes from the bare core's AC run, which put the
+model within 3% over the 5 to 7 us after the step in a fit of the same run.
+
+16.8 Carrier runs over their budget
+-----------------------------------
+
+At reltol 1e-4 the carrier took about 32,000 points a microsecond at 3.5 ms
+each, so the model bench's 8.5 us of carrier cost 940 s and the whole bench
+17 CPU minutes against 10, and the record bench 7 minutes against 4. The
+carrier runs now use the receiver benches' tolerances, and the model bench's
+carrier is 7 us.
+
+16.9 40 mV record misses on late releases
+-----------------------------------------
+
+The 2,000-bit record at 40 mV with ripple, noise and a 5 mV interferer
+50 kHz off read 48 bit errors at tt and 342 at ss_cold, every one a 0 bit
+sampled high after a burst (runs record_tt7 and record_ss3, model). Without
+noise and interferer the model's wake falls 8.5 us after a burst at tt,
+against 7.2 us in the transistor decode, and the noise (0.70 mV rms) spreads
+the fall by about a microsecond either way, past the 9.5 us sample.
+
+The model follows the transistors' filter output to about 1 mV over the
+3 us after the carrier of the model bench's step. Driven with the 20 us
+burst of the decode bench at its code, it holds 39 mV to the end of the
+burst, while the decode run's filter output (extracted core, the step-time
+record at tt) peaks at 32.8 mV after 10 us and sags to 20.2 mV by the end
+of the carrier, so its release comes early. The carrier-grid item reads the
+leg step after 20 us of carrier at 13.6 mV on the benches' grid and 19.9 mV
+on a fine one, so the sag is at least partly the grid's. Until a fine-grid
+run settles it, the model's late release stands, and the row stays open.
+
+16.10 Vref width fault stops the filter run
+-------------------------------------------
+
+With the vref diode as wide as the level shifter, vref sits at 0.382 V in
+place of about 0.439 V at tt, and the filter's output no longer reaches
+40 mV on the block run's ramp, so the compression measure fails and the
+record bench exits with an error before its records (run fault_tt1 on a
+patched copy). The record row is then not measured, which fails it.
+
+16.11 Noise run at ss_cold from a stepped operating point
+---------------------------------------------------------
+
+With gmin and source stepping ahead of the ramped transient operating point,
+the .noise run at ss_cold read 0.039 mV at the filter output in place of
+0.60 mV, although the printed node voltages of both operating points agree
+to under a millivolt. The ramped start alone stops with a time step too
+small in the same deck at tt, and in the carrier deck at ss_cold it leaves
+the replica drain at 0.99 U_T in place of 1.56 U_T (run record_ss2). The
+noise run now starts from the ramped operating point and the other block
+runs from the stepped one, each falling back to the other start where it
+fails. The record run record_ss1 still carried the low noise figure.
