@@ -153,7 +153,9 @@ demo: cells
 	signoff sim signoff/saswur.toml decode --corner tt --at rf_mv=40
 	python3 benches/plot.py build/signoff/saswur.sim.decode build/demo/decode.png
 
-test: cells layout flow
+# The model and logic simulations are built here, before the benches that
+# run them start in parallel and would otherwise build them at once.
+test: cells layout flow model logic
 	python3 -m pytest -q tests
 	signoff run signoff/core.toml; core=$$?; \
 	signoff run signoff/saswur.toml; status=$$?; \

@@ -44,13 +44,13 @@ def environment():
     return {name: os.environ[name] for name in names}
 
 
-# Operating point starts, each tried in turn until a run succeeds. A ramp of
-# the sources leaves the bias starved at ss_cold, so neither start ramps.
-# The .noise run takes the plain transient start first, because from the
-# stepped start at ss_cold it read a fifteenth of its figure.
-STEPPED = "optran 0 1 1 100n 1m 0"
-PLAIN   = "optran 0 0 0 100n 1m 0"
-STARTS  = [STEPPED, PLAIN]
+# Operating point starts, each tried in turn until a run succeeds. Stepping
+# first holds the replica drain at 1.56 U_T at ss_cold, where the ramped
+# start alone leaves it at 0.99 U_T. The .noise run is the exception, because
+# from the stepped start at ss_cold it reads a fifteenth of its ramped figure.
+STEPPED = "optran 0 1 1 1u 1m 100u"
+RAMPED  = "optran 0 0 0 1u 1m 100u"
+STARTS  = [STEPPED, RAMPED]
 
 
 def write_spiceinit(folder, start=STEPPED):
@@ -201,7 +201,7 @@ let gain = 0
 let quality = 0
 let compression_pct = 0
 let gain_small = 0
-optran 0 1 1 1u 1m 0
+optran 0 1 1 100n 1m 0
 op
 ac dec 40 100 10meg
 let response = (v(outp) - v(outn)) / (v(rep) - v(act))
@@ -245,7 +245,7 @@ Grep         rep      0        drive 0  1n
 let bare_cutoff_khz = 0
 let bare_gain = 0
 let bare_quality = 0
-optran 0 1 1 1u 1m 0
+optran 0 1 1 100n 1m 0
 op
 ac dec 40 100 10meg
 let response = (v(outp) - v(outn)) / (v(rep) - v(act))
@@ -319,7 +319,7 @@ let trip_mv = 0
 let release_mv = 0
 let rise_delay_us = 0
 let fall_delay_us = 0
-optran 0 1 1 1u 1m 0
+optran 0 1 1 100n 1m 0
 op
 let half = v(vdd) / 2
 dc Vdiff -20m 20m 0.1m
@@ -357,7 +357,7 @@ setplot noise2
 let noise_output_mv = onoise_total * 1e3
 echo "noise_output_mv = $&noise_output_mv"
 """ + CPU_LINE + ".endc\n.end\n"
-    log = run_deck("noise", body, folder, starts=[PLAIN, STEPPED])
+    log = run_deck("noise", body, folder, starts=[RAMPED, STEPPED])
     return figures(log, ["noise_output_mv"]), cpu_seconds(log)
 
 

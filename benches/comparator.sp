@@ -64,7 +64,7 @@ Cload    wake   0      20f
 * The DC sweeps need gmin and source stepping back, which the sign-off set-up
 * skips in favour of a long transient operating point. reset restores the
 * set-up's choice, so the line is repeated after every reset.
-optran 0 1 1 1u 1m 0
+optran 0 1 1 100n 1m 0
 
 save v(wake) v(diff) v(supply) v(inp) v(inn) i(Vsense)
 
@@ -201,7 +201,7 @@ let current_high_na = 1e9 * high_current
 
 alterparam enable = 0
 reset
-optran 0 1 1 1u 1m 0
+optran 0 1 1 100n 1m 0
 tran 2n 2u 0 5n
 meas tran sleep_current avg i(Vsense) from=1u to=2u
 meas tran sleep_wake    max v(wake)   from=1u to=2u

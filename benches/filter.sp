@@ -51,7 +51,7 @@ Itest        outp       0         dc 0 ac 0
 * Gmin and source stepping come back ahead of the sign-off set-up's long
 * transient operating point, which stops with a time step too small at the
 * bias's reference node at ss_cold with the extracted core.
-optran 0 1 1 1u 1m 0
+optran 0 1 1 100n 1m 0
 
 * ------------------------------------------------------------------------------
 * Operating point

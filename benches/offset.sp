@@ -74,7 +74,7 @@ Vcode0   code0  0      0
 * The operating points need gmin and source stepping back, which the sign-off
 * set-up skips in favour of a long transient operating point. reset restores
 * the set-up's choice, so the line is repeated after it.
-optran 0 1 1 1u 1m 0
+optran 0 1 1 100n 1m 0
 save v(wake) v(outp) v(outn) v(vdd) i(Vsink_p) i(Vsink_n)
 
 * defined before the first analysis so that they outlive its plot
@@ -132,7 +132,7 @@ alterparam span  = $&span
 alterparam sweep = $&sweep
 alterparam hold  = $&hold
 reset
-optran 0 1 1 1u 1m 0
+optran 0 1 1 100n 1m 0
 alter Vdiff dc = -$&span
 let tstop = 3 * hold + 2 * sweep
 tran 0.2u $&tstop 0 0.2u

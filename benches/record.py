@@ -21,12 +21,13 @@ import record_measure as measure
 SEGMENTS = [(0.5, 1.7, 25), (6.0, 8.2, 40)]
 STOP_US  = 10.7
 
-BITS          = 2000
-BIT_US        = 10.0
-SAMPLE_US     = 9.5
-RECORD_START  = 100.0
-RECORD_SEED   = 2000
-TRACE_EVERY   = 10
+BITS              = 2000
+BIT_US            = 10.0
+SAMPLE_US         = 9.5
+MCU_AFTER_RISE_US = 8.5
+RECORD_START      = 100.0
+RECORD_SEED       = 2000
+TRACE_EVERY       = 10
 
 INTERFERER_MV     = 5.0
 INTERFERER_KHZ    = 50.0
@@ -37,12 +38,12 @@ STEP_US   = 10.0
 
 # cal after the settle count, and time for the longest search
 SEARCH_US      = 400.0
-SEARCH_STOP_US = 10000.0
+SEARCH_STOP_US = 45000.0
 
 # search trial clock and repeats
 CLOCK_US = 1e6 / 32768
 TRIALS   = 100
-REPEATS  = 8
+REPEATS  = 32
 
 # Untrimmed offset of the 30 samples at the filter output.
 OFFSET_SIGMA_MV = 8.6
@@ -181,6 +182,7 @@ def main():
         edges, trace = model.run(record_rows(bits, peak, INTERFERER_MV, code), stop, seed=1, trace_every=TRACE_EVERY)
         levels = sampled(trace, bits)
         fit.print_figure(f"bit_errors_{label}", measure.bit_errors(edges, bits, RECORD_START, BIT_US, SAMPLE_US))
+        fit.print_figure(f"mcu_errors_{label}", measure.mcu_errors(edges, bits, RECORD_START, BIT_US, MCU_AFTER_RISE_US))
         fit.print_figure(f"false_wakes_{label}", measure.false_wakes(edges, bits, RECORD_START, BIT_US))
         fit.print_figure(f"one_low_mv_{label}", float(np.min(levels[bits == 1])))
         fit.print_figure(f"zero_high_mv_{label}", float(np.max(levels[bits == 0])))

@@ -38,6 +38,28 @@ def bit_errors(edges, bits, start_us, bit_us, sample_us):
     return int(np.count_nonzero(level_at(edges, samples) != bits))
 
 
+def mcu_errors(edges, bits, start_us, bit_us, after_rise_us):
+    """Bits read wrong by an MCU that samples after_rise_us past wake's first rise.
+
+    The MCU then samples once a bit. Bits before the bit of that first rise
+    count as errors where they are 1, and every 1 is an error if wake never
+    rises.
+    """
+    edges = check_edges(edges)
+    bits = np.asarray(bits, dtype=int)
+    if bits.size == 0:
+        raise ValueError("record holds no bits")
+    rises = edges[(edges[:, 1] == 1) & (edges[:, 0] >= start_us), 0]
+    if rises.size == 0:
+        return int(np.count_nonzero(bits == 1))
+    anchor = int(np.floor((rises[0] - start_us) / bit_us))
+    if anchor >= bits.size:
+        return int(np.count_nonzero(bits == 1))
+    samples = rises[0] + after_rise_us + bit_us * np.arange(bits.size - anchor)
+    wrong = np.count_nonzero(level_at(edges, samples) != bits[anchor:])
+    return int(wrong + np.count_nonzero(bits[:anchor] == 1))
+
+
 def false_wakes(edges, bits, start_us, bit_us):
     """Rises of wake inside 0 bits, and one more if wake enters the record high.
 

@@ -13,7 +13,7 @@
 
 * The operating point after the staircase's reset failed on the
 * schematic at ss_cold without gmin and source stepping, so both are on.
-optran 0 1 1 1u 1m 0
+optran 0 1 1 100n 1m 0
 
 ac dec 20 1k 10meg
 let difference = v(xdut.outp) - v(xdut.outn)

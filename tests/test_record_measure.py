@@ -34,6 +34,29 @@ def test_late_release_is_an_error():
     assert measure.bit_errors(edges, BITS, 0.0, 10.0, 9.5) == 1
 
 
+def test_mcu_sampling_after_the_first_rise():
+    assert measure.mcu_errors(clean_edges(), BITS, 0.0, 10.0, 8.5) == 0
+
+    # a release 9.8 us into the bit is late for the 9.5 us sample only
+    late = [(13.0, 1), (39.8, 0), (43.0, 1), (57.0, 0)]
+    assert measure.bit_errors(late, BITS, 0.0, 10.0, 9.5) == 1
+    assert measure.mcu_errors(late, BITS, 0.0, 10.0, 8.5) == 0
+
+    # after the MCU's sample 1.5 us into the next bit it is an error too
+    later = [(13.0, 1), (42.0, 0), (43.0, 1), (57.0, 0)]
+    assert measure.mcu_errors(later, BITS, 0.0, 10.0, 8.5) == 1
+
+
+def test_mcu_sampling_without_the_first_pulse():
+    # the first two 1 bits are lost, the last is read
+    assert measure.mcu_errors([(43.0, 1), (57.0, 0)], BITS, 0.0, 10.0, 8.5) == 2
+    assert measure.mcu_errors([], BITS, 0.0, 10.0, 8.5) == 3
+    with pytest.raises(ValueError):
+        measure.mcu_errors(clean_edges(), [], 0.0, 10.0, 8.5)
+    with pytest.raises(ValueError):
+        measure.mcu_errors([(13.0, 2)], BITS, 0.0, 10.0, 8.5)
+
+
 def test_rise_in_a_zero_bit_is_a_false_wake():
     edges = clean_edges() + [(52.0, 1), (53.0, 0)]
     edges.sort()
