@@ -18,7 +18,7 @@ import record_measure as measure
 # leg's own exponential approach. The extrapolation reads about 10% over
 # the level the leg holds after 5 us, because the bias loop pulls the leg
 # back slowly once the fast rise is over.
-SEGMENTS = [(0.5, 1.7, 25), (6.0, 8.2, 40)]
+SEGMENTS = [(0.5, 2.7, 25), (6.0, 8.2, 40)]
 STOP_US  = 10.7
 
 BITS              = 2000
@@ -63,7 +63,7 @@ def block_figures(folder):
     seconds += cpu
     (low_start, low_stop, _), (high_start, high_stop, _) = SEGMENTS
     rest = fit.window_mean(time_us, leg_mv, low_start, 0.2)
-    low, _ = fit.settle(time_us, leg_mv, low_stop, 0.9)
+    low, _ = fit.settle(time_us, leg_mv, low_stop, 1.0)
     high, _ = fit.settle(time_us, leg_mv, high_stop, 1.0)
     blocks["step25_mv"] = low - rest
     blocks["step40_mv"] = high - rest

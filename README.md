@@ -26,9 +26,14 @@ network and the filter.
                              |                                 ^
                         replica detector                       |
                      +-----------------+              +--------+--------+
-       iref -->------| bias, 5T OTA    |<-- rep, vref |  5-bit DAC      |<-- code[4:0]
-       en   -->------+-----------------+              +-----------------+
+       iref -->------| bias, 5T OTA    |<-- rep, vref |  5-bit DAC      |<-- code[4:0] -- threshold_search
+       en   -->------+-----------------+              +-----------------+    (clk, rst_n, en, cal, wake;
+                                                                               done, fail)
 ```
+
+The datasheet, doc/datasheet.rst, describes operation, every result at every
+corner with its source, the curves, the margins and what moved from the
+0.13 um original.
 
 ## 2 Pins
 
@@ -43,6 +48,17 @@ listed below.
 | rfin | input | RF input, DC-blocked on chip. The board returns its shunt inductor to ground |
 | code[4:0] | input | threshold DAC code, 1.5 mV a code at the filter output, 16 is balanced |
 | wake | output | comparator output, CMOS, for an MCU input |
+
+The threshold search logic threshold_search (rtl/threshold_search.sv) drives
+code[4:0] and has the further pins listed below.
+
+| Pin | Direction | Description |
+|---|---|---|
+| clk | input | 32.768 kHz clock |
+| rst_n | input | asynchronous reset, active low |
+| cal | input | start of a search on its rising edge, at least 8 clocks after en rises |
+| done | output | search finished, code valid while fail is low |
+| fail | output | no quiet code in range, or code 0 does not raise wake |
 
 wake follows the envelope with a delay. An MCU should sample it 8.5 us after
 its first rising edge and every 10 us after that. Sampling half a bit after the
@@ -156,8 +172,11 @@ make test
 ```
 
 Both need ngspice, xschem, Magic, the IHP SG13G2 kit under $PDK_ROOT (default
-/opt/pdk) and Python 3 with NumPy, pytest, Matplotlib and KLayout's module.
-.ci/run installs the Python packages and calls `make test`.
+/opt/pdk), Icarus Verilog, Verilator, Yosys, OpenROAD with OpenSTA and the
+OpenROAD flow scripts under $FLOW_HOME, and Python 3 with NumPy, pytest,
+Matplotlib and KLayout's module. .ci/run checks for the tools, installs the
+Python packages and calls `make test`, which also builds the model, the
+logic simulations and the routed logic.
 
 ## 5 Sign-off
 
@@ -181,6 +200,10 @@ The repository is laid out as follows.
 | spice | core.spice, filter.spice and the analog top with its wire loads |
 | benches | ngspice decks, the shared bench conditions and the waveform measurements |
 | layout | Magic script of the core, GDS finishing, finger merging, layout picture |
+| model | real-number SystemVerilog model of the chain and its parameter files |
+| rtl | threshold_search |
+| tb | logic bench around the model and the Icarus reset test |
+| flow | OpenROAD flow settings and constraints of threshold_search |
 | signoff | limits, configurations and the open items |
 | tests | measurement tests and their cases |
-| doc | design review, design failure notes and run times |
+| doc | datasheet, design review, design failure notes, run times and plots |
