@@ -1,0 +1,209 @@
+# ==============================================================================
+# results_table.py    datasheet results table from a sign-off run
+# ==============================================================================
+
+import csv
+import json
+import os
+import sys
+import tomllib
+
+CORNERS = ["tt", "ss_cold", "ff_hot"]
+
+SOURCE_OF_BENCH = {
+    "model":  "model against extracted core",
+    "record": "model",
+    "logic":  "RTL",
+    "flow":   "routed logic",
+}
+
+SOURCE_OF_NETLIST = {
+    "extracted": "extracted core",
+    "schematic": "schematic",
+}
+
+
+# ------------------------------------------------------------------------------
+# Inputs
+# ------------------------------------------------------------------------------
+
+def read_rows(configuration):
+    with open(configuration, "rb") as handle:
+        top = tomllib.load(handle)
+    rows = []
+    included = top.get("include")
+    if included:
+        with open(included, "rb") as handle:
+            rows += tomllib.load(handle).get("spec", [])
+    return rows + top.get("spec", [])
+
+
+def read_values(path):
+    values = {}
+    with open(path, newline="") as handle:
+        for record in csv.DictReader(handle):
+            where = record["where"]
+            corner = where.split()[0]
+            values.setdefault(record["row"], {}).setdefault(corner, []).append(
+                (float(record["value"]), record["netlist"], "sample" in where))
+    return values
+
+
+def read_status(path):
+    with open(path) as handle:
+        report = json.load(handle)
+    return {item["name"]: item["status"] for item in report["checks"]["spec"]["items"]}
+
+
+# ------------------------------------------------------------------------------
+# Formatting
+# ------------------------------------------------------------------------------
+
+def limit_text(row):
+    parts = []
+    if "min" in row:
+        parts.append(f"at least {row['min']:g}")
+    if "max" in row:
+        parts.append(f"at most {row['max']:g}")
+    return ", ".join(parts) if parts else "printed"
+
+
+def value_text(entries):
+    if not entries:
+        return ""
+    numbers = [value for value, _, _ in entries]
+    if len(numbers) > 1 or entries[0][2]:
+        return f"{min(numbers):.4g} to {max(numbers):.4g} ({len(numbers)} samples)"
+    return f"{numbers[0]:.4g}"
+
+
+def source_text(row, entries):
+    bench = row["figure"].split(".")[0]
+    if bench in SOURCE_OF_BENCH:
+        return SOURCE_OF_BENCH[bench]
+    netlists = sorted({netlist for cell in entries.values() for _, netlist, _ in cell})
+    return ", ".join(SOURCE_OF_NETLIST.get(netlist, netlist) for netlist in netlists)
+
+
+def table(rows, values, status):
+    lines = [
+        ".. list-table::",
+        "   :header-rows: 1",
+        "",
+        "   * - Row",
+        "     - Limit",
+        "     - Unit",
+    ] + [f"     - {corner}" for corner in CORNERS] + [
+        "     - Source",
+        "     - Status",
+    ]
+    for row in rows:
+        entries = values.get(row["name"], {})
+        state = status.get(row["name"], "not run")
+        if row.get("stretch"):
+            state = "printed" if entries else "not measured"
+        lines += [
+            f"   * - {row['name']}",
+            f"     - {limit_text(row)}",
+            f"     - {row.get('unit', '')}",
+        ] + [f"     - {value_text(entries.get(corner, []))}" for corner in CORNERS] + [
+            f"     - {source_text(row, entries)}",
+            f"     - {state}",
+        ]
+    return lines
+
+
+def markdown_table(rows, values, status):
+    lines = ["| Row | Limit | Unit | " + " | ".join(CORNERS) + " | Source | Status |",
+             "|---|---|---|" + "---|" * len(CORNERS) + "---|---|"]
+    for row in rows:
+        entries = values.get(row["name"], {})
+        state = status.get(row["name"], "not run")
+        if row.get("stretch"):
+            state = "printed" if entries else "not measured"
+        cells = [value_text(entries.get(corner, [])) for corner in CORNERS]
+        lines.append(f"| {row['name']} | {limit_text(row)} | {row.get('unit', '')} | "
+                     + " | ".join(cells) + f" | {source_text(row, entries)} | {state} |")
+    return lines
+
+
+def margin_table(rows, values):
+    lines = [
+        "The table below gives, for each row with a limit, its worst figure over",
+        "the corners and samples of the same run and its distance from the limit.",
+        "",
+        ".. list-table::",
+        "   :header-rows: 1",
+        "",
+        "   * - Row",
+        "     - Limit",
+        "     - Worst",
+        "     - Where",
+        "     - Margin",
+        "     - Unit",
+    ]
+    for row in rows:
+        if row.get("stretch") or not ("min" in row or "max" in row):
+            continue
+        entries = [(value, corner) for corner, cell in values.get(row["name"], {}).items()
+                   for value, _, _ in cell]
+        if not entries:
+            lines += [f"   * - {row['name']}", f"     - {limit_text(row)}",
+                      "     - not measured", "     - ", "     - ", f"     - {row.get('unit', '')}"]
+            continue
+        margins = []
+        for value, corner in entries:
+            room = []
+            if "max" in row:
+                room.append(row["max"] - value)
+            if "min" in row:
+                room.append(value - row["min"])
+            margins.append((min(room), value, corner))
+        margin, value, corner = min(margins)
+        lines += [
+            f"   * - {row['name']}",
+            f"     - {limit_text(row)}",
+            f"     - {value:.4g}",
+            f"     - {corner}",
+            f"     - {margin:.4g}",
+            f"     - {row.get('unit', '')}",
+        ]
+    return lines
+
+
+# ------------------------------------------------------------------------------
+# Main
+# ------------------------------------------------------------------------------
+
+def main(arguments):
+    if len(arguments) != 6:
+        print("usage: results_table.py CONFIGURATION SPEC_FOLDER REPORT.json RESULTS.rst MARGINS.rst RESULTS.md")
+        return 1
+    configuration, folder, report, output, margins, markdown = arguments
+    for path in (configuration, os.path.join(folder, "values.csv"), report):
+        if not os.path.isfile(path):
+            print(f"Error: {path} is missing")
+            return 1
+    rows = read_rows(configuration)
+    values = read_values(os.path.join(folder, "values.csv"))
+    status = read_status(report)
+    if not values:
+        print("Error: the run holds no values")
+        return 1
+
+    header = [
+        f".. results_table.py wrote this table from {os.path.join(folder, 'values.csv')}",
+        "",
+    ]
+    with open(output, "w") as handle:
+        handle.write("\n".join(header + table(rows, values, status)) + "\n")
+    with open(margins, "w") as handle:
+        handle.write("\n".join(header + margin_table(rows, values)) + "\n")
+    with open(markdown, "w") as handle:
+        handle.write("\n".join(markdown_table(rows, values, status)) + "\n")
+    print(f"wrote {output}, {margins} and {markdown} with {len(rows)} rows")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
