@@ -1168,13 +1168,19 @@ With the new vref branch the staircase of the supply bench lost its
 transient operating point at tt, with NaN at iref at its first point, as in
 section 11.1. A first step of 10 ns in place of 1 us, and a ramp of the
 sources over the first 100 us, both ran through (runs op_step10n and
-op_ramp2). The ramp starved the bias (section 14.4). The 10 ns step holds
+op_ramp2). The ramp starved the bias (section 14.4). The 10 ns step held
 the transient's step at 10 ns for the whole millisecond, so the power bench
-took 319 s of CPU time instead of about 84 s (run sense_power). The shunt on
-every node was lowered from 1 Tohm to 100 Gohm instead. It draws about 5 pA
-at 0.5 V, under 3% of a DAC unit, and the supply bench at tt then ran in
-38 s with the staircase at code 18 (run op3_C). A 100 ns step ran too, in
-54 s (run op3_B).
+took 319 s of CPU time instead of about 84 s (run sense_power). A shunt of
+100 Gohm on every node with the 1 us step ran the supply bench at tt in 38 s
+(run op3_C), but the extraction's nodes then drew about 10 nW, which the
+power bench counts as drawn (run final_power). The sign-off therefore takes
+a first step of 100 ns with the 1 Tohm shunt, which ran the supply bench at
+tt in 54 s (run op3_B), and the benches' own stepping lines take the same
+100 ns step. Under these settings the power bench at tt, the filter,
+stability, supply and decode benches at ss_cold and the model and record
+benches at every corner ran through (runs final_power2, s_filter_ss,
+s_stability_ss, s_supply_ss, r4_decode_ss, m3_model_ss_cold,
+m4_model_ff_hot and m4_record_CORNER).
 
 14.4 Bias starved after a slow rise of the rail
 -----------------------------------------------
@@ -1188,8 +1194,8 @@ ramp both read 1.56 U_T with rep on vref (runs det_old_ss, det_new_ss,
 det_i0_ss and det_i10_ss). The ramp raises en with the rail, so a rail that
 rises slowly while en is high can leave the bias starved at slow and cold.
 The cause is not located. The bias's start-up kick runs once an enable and
-is the first suspect. The benches now take the 10 ns first step, and the
-case stays open as power-up-en-high in signoff/pending. Until it is closed,
+is the first suspect. The benches start without a ramp (section 14.3), and
+the case stays open as power-up-en-high in signoff/pending. Until it is closed,
 en must be low while the rail rises.
 
 14.5 Sense branch of the start-up kick

@@ -167,8 +167,8 @@ C {lab_pin.sym} 2530 280 0 0 {name=l217 lab=sense_bar}
 C {lab_pin.sym} 2570 310 0 0 {name=l218 lab=vss}
 C {lab_pin.sym} 2570 280 0 0 {name=l219 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2550 400 0 0 {name=MSR l=1u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {closes it in sleep, so sense resets} 2600 390 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2570 370 0 0 {name=l220 lab=sense_stop}
+T {clears sense at once in sleep, so every enable kicks} 2600 390 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2570 370 0 0 {name=l220 lab=sense}
 C {lab_pin.sym} 2530 400 0 0 {name=l221 lab=sleep}
 C {lab_pin.sym} 2570 430 0 0 {name=l222 lab=vss}
 C {lab_pin.sym} 2570 400 0 0 {name=l223 lab=vss}
