@@ -30,16 +30,18 @@ class LogicError(Exception):
 # The offsets put the release half a code from the nearest levels, except
 # where a case needs the lowest quiet code out of range.
 CASES = [
-    # name          kind          parameters  overrides
-    ("typical",     "typical",    TYPICAL,    {"offset_mv": -0.5}),
-    ("noiseless",   "single",     TYPICAL,    {"offset_mv": -0.5, "noise_on": 0}),
-    ("hysteresis",  "single",     TYPICAL,    {"offset_mv": 1.2, "noise_on": 0,
-                                               "trip_mv": 2.5, "release_mv": -2.5}),
-    ("overshoot",   "single",     OVERSHOOT,  {"offset_mv": -0.5, "noise_on": 0}),
-    ("range_high",  "fail",       TYPICAL,    {"offset_mv": 19.5}),
-    ("range_top",   "fail",       TYPICAL,    {"offset_mv": 22.0}),
-    ("preset_low",  "fail",       TYPICAL,    {"offset_mv": -28.0}),
-    ("final_wake",  "final_wake", TYPICAL,    {"offset_mv": -0.5, "noise_on": 0}),
+    # name           kind          parameters  overrides
+    ("typical",     "typical",     TYPICAL,    {"offset_mv": -0.5}),
+    ("noiseless",   "single",      TYPICAL,    {"offset_mv": -0.5, "noise_on": 0}),
+    ("hysteresis",  "single",      TYPICAL,    {"offset_mv": 1.2, "noise_on": 0,
+                                                "trip_mv": 2.5, "release_mv": -2.5}),
+    ("overshoot",   "single",      OVERSHOOT,  {"offset_mv": -0.5, "noise_on": 0}),
+    ("range_high",  "saturated",   TYPICAL,    {"offset_mv": 19.5}),
+    ("range_edge",  "saturated",   TYPICAL,    {"offset_mv": 17.5}),
+    ("range_top",   "fail",        TYPICAL,    {"offset_mv": 22.0}),
+    ("range_again", "fail_repeat", TYPICAL,    {"offset_mv": 22.0, "noise_on": 0}),
+    ("preset_low",  "fail",        TYPICAL,    {"offset_mv": -28.0}),
+    ("final_wake",  "final_wake",  TYPICAL,    {"offset_mv": -0.5, "noise_on": 0}),
 ]
 
 

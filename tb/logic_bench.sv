@@ -19,6 +19,8 @@ module logic_bench;
     localparam real CARRIER_MV     = 40.0;
     localparam real RELEASE_LOW    = 3.0;             // mV above the RF-off level
     localparam real RELEASE_HIGH   = 4.5;
+    localparam int  FINAL_TO_DONE  = 6;               // clocks from the final code
+    localparam int  PRESET_TO_DONE = 8;               // clocks from the last preset
 
     // -------------------------------------------------------------------------
     // Device and model
@@ -88,6 +90,23 @@ module logic_bench;
     always @(posedge tick) begin
         output_sum   += output_mv;
         output_count += 1;
+    end
+
+    // The code settles within the clock it changes in, so the monitor reads
+    // it half a microsecond after the edge, before any input moves.
+    int         preset_clock = 0;
+    int         final_clock  = 0;
+    int         done_clock   = 0;
+    logic [4:0] code_before  = 5'd16;
+    logic       done_before  = 1'b0;
+
+    always @(posedge clk) begin
+        #500;
+        if (code == 5'd0 && code_before != 5'd0) preset_clock = clocks;
+        if (code != 5'd0 && code_before == 5'd0) final_clock  = clocks;
+        if (done === 1'b1 && done_before !== 1'b1) done_clock = clocks;
+        code_before = code;
+        done_before = done;
     end
 
     task automatic failure(input string text);
@@ -168,6 +187,19 @@ module logic_bench;
         if (done !== 1'b1) failure("search did not finish");
     endtask
 
+    // done must rise a fixed count of clocks after the final code, or after
+    // the preset that ends the search without one.
+    task automatic check_done_clock(input string name, input logic after_final);
+        int taken;
+        int want;
+        taken = done_clock - (after_final ? final_clock : preset_clock);
+        want  = after_final ? FINAL_TO_DONE : PRESET_TO_DONE;
+        figure_int({"done_clocks_", name}, taken);
+        if (taken != want)
+            failure($sformatf("%s: done %0d clocks after the %s, expected %0d", name, taken,
+                              after_final ? "final code" : "last preset", want));
+    endtask
+
     task automatic check_found(input string name, input int search_clocks);
         int  lowest;
         real rf_off_mv;
@@ -187,6 +219,7 @@ module logic_bench;
         figure_real({"release_above_mv_",  name}, above_mv);
 
         expect_outputs({name, " found"}, 1'b1, 1'b0);
+        check_done_clock(name, 1'b1);
         if (int'(code) != lowest + 2)
             failure($sformatf("%s: code %0d, lowest quiet %0d plus two is %0d",
                               name, code, lowest, lowest + 2));
@@ -194,12 +227,25 @@ module logic_bench;
             failure($sformatf("%s: release %.3f mV above the RF-off level", name, above_mv));
     endtask
 
-    task automatic check_failed(input string name, input int search_clocks);
+    task automatic check_failed(input string name, input int search_clocks,
+                                input logic after_final);
         figure_int({"lowest_quiet_code_", name}, model_lowest_quiet());
         figure_int({"found_code_",        name}, int'(code));
         figure_int({"search_clocks_",     name}, search_clocks);
         expect_outputs({name, " failed"}, 1'b1, 1'b1);
+        check_done_clock(name, after_final);
         if (code !== 5'd31) failure($sformatf("%s: code %0d on fail, expected 31", name, code));
+    endtask
+
+    // A lowest quiet code of 30 or 31 leaves less than two codes of margin,
+    // so the release check does not apply.
+    task automatic check_saturated(input string name, input int search_clocks);
+        figure_int({"lowest_quiet_code_", name}, model_lowest_quiet());
+        figure_int({"found_code_",        name}, int'(code));
+        figure_int({"search_clocks_",     name}, search_clocks);
+        expect_outputs({name, " saturated"}, 1'b1, 1'b0);
+        check_done_clock(name, 1'b1);
+        if (code !== 5'd31) failure($sformatf("%s: code %0d, expected 31", name, code));
     endtask
 
     // -------------------------------------------------------------------------
@@ -267,7 +313,37 @@ module logic_bench;
         power_up();
         enable_and_calibrate(SETTLE_CLOCKS, start);
         wait_done(start, search_clocks);
-        check_failed(name, search_clocks);
+        check_failed(name, search_clocks, 1'b0);
+    endtask
+
+    task automatic case_saturated(input string name);
+        int search_clocks;
+        int start;
+        power_up();
+        enable_and_calibrate(SETTLE_CLOCKS, start);
+        wait_done(start, search_clocks);
+        check_saturated(name, search_clocks);
+    endtask
+
+    // A cal one clock after fail rises must start a second search.
+    task automatic case_fail_repeat(input string name);
+        int search_clocks;
+        int first_clocks;
+        int start;
+        power_up();
+        enable_and_calibrate(SETTLE_CLOCKS, start);
+        while (fail !== 1'b1 && clocks - start < SEARCH_LIMIT) wait_clocks(1);
+        first_clocks = clocks - start;
+        expect_outputs("rise of fail", 1'b1, 1'b1);
+
+        wait_clocks(1);
+        pulse_cal(start);
+        wait_clocks(1);
+        expect_outputs("fail after a new cal", 1'b0, 1'b0);
+        wait_done(start, search_clocks);
+        check_failed(name, search_clocks, 1'b0);
+        if (search_clocks != first_clocks)
+            failure($sformatf("%s: %0d clocks, first search %0d", name, search_clocks, first_clocks));
     endtask
 
     // The model runs without noise here, so the second search retraces the
@@ -286,7 +362,7 @@ module logic_bench;
         carrier_mv = CARRIER_MV;
         wait_done(start, search_clocks);
         carrier_mv = 0.0;
-        check_failed(name, search_clocks);
+        check_failed(name, search_clocks, 1'b1);
         if (search_clocks != first_clocks)
             failure($sformatf("%s: %0d clocks, first search %0d", name, search_clocks, first_clocks));
     endtask
@@ -303,11 +379,13 @@ module logic_bench;
 
         #(CLOCK_NS * 0.25);
         case (kind)
-            "typical":    case_typical(name);
-            "single":     case_single(name);
-            "fail":       case_fail(name);
-            "final_wake": case_final_wake(name);
-            default:      $fatal(1, "bench: unknown kind %s", kind);
+            "typical":     case_typical(name);
+            "single":      case_single(name);
+            "fail":        case_fail(name);
+            "saturated":   case_saturated(name);
+            "fail_repeat": case_fail_repeat(name);
+            "final_wake":  case_final_wake(name);
+            default:       $fatal(1, "bench: unknown kind %s", kind);
         endcase
 
         $display("figure failures_%s %0d", name, failures);
