@@ -1089,6 +1089,39 @@ The next step is a cheaper successive approximation, since the trial code
 update and its approach code take about 40 of the gates in a scratch
 mapping. This is still open.
 
+12.7 Search failed a die with lowest quiet code 30 or 31
+---------------------------------------------------------
+
+With a lowest quiet code of 30 or 31 the search raised fail, although code 31
+is quiet there. The final code was the largest code that is not quiet plus
+three, and its carry above 31 was taken as out of range. The logic bench's
+case at 19.5 mV expected the same wrong fail, so the bench passed. The final
+code now saturates at 31 and fail rises only when code 31 itself is not
+quiet. The cases at 17.5 mV and 19.5 mV expect code 31 with fail low, and
+both pass in run build/work/fix_logic (model).
+
+12.8 fail rose before done and a cal on fail was lost
+-----------------------------------------------------
+
+fail followed its flip-flop at once, while done waited for the settle count
+to reach 8. In those clocks cal was not accepted, so a cal raised on fail
+passed the edge detector unseen and no second search ran. fail is now gated
+by the settle count like done, so both rise at the same clock. The case
+range_again raises cal one clock after fail rises and finds a second search
+of the same length (run build/work/fix_logic, model).
+
+The two changes add 15 cells after synthesis. The routed logic draws
+35.82 nW at the typical Liberty in the waiting state (run build/work/fix_flow).
+
+12.9 Clock count of the preset fail
+-----------------------------------
+
+doc/threshold_search.rst gave 6 clocks from the start of a preset to done on
+the preset fail, where the logic takes 8. The BLANK check sets the settle
+count to 4, and it takes four more clocks to reach 8. The table now gives 8,
+and the logic bench checks the clock of done against the table in every
+case.
+
 13 Threshold search flow
 ========================
 

@@ -102,7 +102,8 @@ code comes from the code register.
 
 Trials run for bits 4 to 0. A trial that is not quiet keeps its bit. The
 largest code that is not quiet plus one is the lowest quiet code, and the
-final code is the lowest quiet code plus two. The final code follows the
+final code is the lowest quiet code plus two, saturating at 31. The final
+code follows the
 last preset in place of an approach code. wake is judged at the end of its
 fourth clock, with every edge captured from the third, and done rises 6
 clocks after the final code is applied.
@@ -114,8 +115,8 @@ least one trial is quiet, so that is 299 to 1291 clocks (9.1 to 39.4 ms).
 4 done and fail
 ===============
 
-The table below gives every way that a search ends. In each case done rises,
-and on fail the code is 31.
+The table below gives every way that a search ends. In each case done and
+fail rise at the same clock, and on fail the code is 31.
 
 .. list-table::
    :header-rows: 1
@@ -129,21 +130,25 @@ and on fail the code is 31.
    * - wake high or moving by the end of the fourth clock of the final code
      - 6 clocks after the final code
      - high
-   * - lowest quiet code above 29, code 31 not quiet included
-     - 8 clocks after the last window
+   * - code 31 not quiet
+     - 8 clocks after the end of the last window
      - high
    * - wake low at the end of a preset
-     - 6 clocks after that preset begins
+     - 8 clocks after that preset begins
      - high
 
-done stays high until a cal is accepted, en falls or reset. fail stays high
-until a cal is accepted or reset.
+A lowest quiet code of 30 or 31 gives code 31 with less than two codes of
+margin, and fail stays low if wake is low under it.
+
+done and fail stay high until a cal is accepted, en falls or reset. A cal
+raised once they are high is accepted and starts a new search.
 
 cal is ignored unless it rises at least 8 clocks after en. A cal edge
 earlier than that is lost and must be repeated. en falling stops a search,
-sets the code to 16 and takes done low 3 clocks later. The code of a finished
-search is kept through sleep, and done returns 10 clocks after en rises if
-that search succeeded. After a failed search done stays low.
+sets the code to 16 and takes done and fail low 3 clocks later. The code of a
+finished search is kept through sleep, and done returns 10 clocks after en
+rises if that search succeeded. After a failed search done stays low and
+fail returns 10 clocks after en rises.
 
 5 Use by the MCU
 ================
@@ -160,7 +165,7 @@ again after a change of about 20 C.
 The logic bench runs threshold_search beside the chain model in Verilator,
 one case a run, at fixed seed 1, and the reset test runs it alone in Icarus
 Verilog. The figures below come from the model, in the run
-build/work/logic_lp4 of the logic bench. The release is taken from the
+build/work/fix_logic of the logic bench. The release is taken from the
 model's mean filter output over 32 clocks after done, and the clocks are
 counted from the rise of cal to done.
 
@@ -197,13 +202,25 @@ counted from the rise of cal to done.
      - 3.75
      - 795
      - passes
+   * - offset 17.5 mV
+     - 30
+     - 31
+     -
+     - 483
+     - passes
    * - offset 19.5 mV
      - 31
-     - 31, fail
+     - 31
      -
      - 315
      - passes
    * - offset 22 mV, code 31 not quiet
+     - 32
+     - 31, fail
+     -
+     - 51
+     - passes
+   * - offset 22 mV, cal again one clock after fail, no noise
      - 32
      - 31, fail
      -
@@ -226,6 +243,9 @@ A copy of the search without the approach code, made by
 tests/faults/logic_approach.patch, lands below the right code in the Q 0.79
 case, as tests/test_logic.py checks, because the overshoot of the step from
 code 0 releases wake at codes that are not quiet.
+
+In every case done rose at the clock that section 4 gives for its way of
+ending, and fail rose with it.
 
 The typical case also checks that a cal 7 clocks after en starts no search,
 that a new cal clears done, and that done returns after sleep with the code
