@@ -272,9 +272,11 @@ asymmetric hysteresis. The table below lists what moved in saswur and why.
      - The OTA would otherwise charge the board's capacitor at start-up, and
        both gates see the same impedance at baseband.
    * - Reference
-     - A 10 nA reference current from the MCU
-     - The original's on-chip voltage reference is replaced by the replica
-       loop's own diode reference fed from the bench's current.
+     - A diode at three times the level shifter's current density, fed by a
+       mirror of a 10 nA reference current sourced into iref
+     - The original compared the replica's drain with an on-chip voltage
+       reference built for low power. The diode makes the drain a fixed
+       multiple of U_T, which follows temperature as the detector does.
    * - Power
      - About seven times the original's
      - The filter, the faster legs that the release timing needs at the

@@ -1089,18 +1089,7 @@ The next step is a cheaper successive approximation, since the trial code
 update and its approach code take about 40 of the gates in a scratch
 mapping. This is still open.
 
-12.7 Search failed a die with lowest quiet code 30 or 31
----------------------------------------------------------
-
-With a lowest quiet code of 30 or 31 the search raised fail, although code 31
-is quiet there. The final code was the largest code that is not quiet plus
-three, and its carry above 31 was taken as out of range. The logic bench's
-case at 19.5 mV expected the same wrong fail, so the bench passed. The final
-code now saturates at 31 and fail rises only when code 31 itself is not
-quiet. The cases at 17.5 mV and 19.5 mV expect code 31 with fail low, and
-both pass in run build/work/fix_logic (model).
-
-12.8 fail rose before done and a cal on fail was lost
+12.7 fail rose before done and a cal on fail was lost
 -----------------------------------------------------
 
 fail followed its flip-flop at once, while done waited for the settle count
@@ -1108,12 +1097,11 @@ to reach 8. In those clocks cal was not accepted, so a cal raised on fail
 passed the edge detector unseen and no second search ran. fail is now gated
 by the settle count like done, so both rise at the same clock. The case
 range_again raises cal one clock after fail rises and finds a second search
-of the same length (run build/work/fix_logic, model).
+of the same length (run build/work/rev_logic, model). The routed logic then
+draws 34.71 nW at the typical Liberty in the waiting state (run
+build/work/rev_flow).
 
-The two changes add 15 cells after synthesis. The routed logic draws
-35.82 nW at the typical Liberty in the waiting state (run build/work/fix_flow).
-
-12.9 Clock count of the preset fail
+12.8 Clock count of the preset fail
 -----------------------------------
 
 doc/threshold_search.rst gave 6 clocks from the start of a preset to done on
@@ -1241,6 +1229,19 @@ result after the kick. An NMOS switch driven by the latch's inverted output
 now opens the branch once the kick has run, and a second switch driven by
 sleep closes it again in sleep, so the latch still resets. The analog part
 then draws 0.662 uW at tt (run sense_power).
+
+14.6 Kick lost after a short sleep
+----------------------------------
+
+Only the sense branch's 5 nA cleared the kick's latch in sleep, which takes
+about 2 us on the sense node. After a drop of en shorter than that the latch
+was still set at the next enable, no kick ran, and the single reference unit
+restored pbias alone. With en low for 1.5 us the receiver was quiet 89.0 us
+after en rose again at ss_cold, against 21.5 us after 5 us of sleep (run
+sr_head_1u5). The switch driven by sleep now clears the sense node itself.
+Quiet then follows 13.5, 17.2 and 21.3 us after drops of 1, 2 and 5 us, and
+the start from sleep takes 110.6 us (runs sr_start_1u, sr_start_2u,
+sr_start_5u and sr_start_0, all at ss_cold).
 
 15 Benches and faults
 =====================

@@ -315,6 +315,11 @@ README.md.
 5 Recorded runs outside CI
 ==========================
 
+The runs of this section were made before the vref branch and the kick's
+sense branch of the bias changed (section 6 and doc/design_failures.rst
+section 14). The start-up after a drop of en was made again after them, and
+its figures are in section 6.
+
 The runs below were made once with `signoff sim` on the revision, with the
 core extracted and the other blocks as schematic. Their make targets are
 named in brackets.
@@ -336,3 +341,66 @@ named in brackets.
      - quiet 21.5 us after en rises again.
    * - 0110 at 40 mV 200 us after enable at ss_cold (startup-burst)
      - 0 errors, fall_us 8.04 us, quiet_us 111.5 us.
+
+6 Review of the model, the logic and the power changes
+======================================================
+
+Once the chain model, threshold_search and its flow were built, and the bias
+had changed to leave the logic its share of the power row, the changes were
+reviewed once by a reader who had only the specification, the plan and the
+changed files (the bias schematic, the search RTL and its description, the
+model and the record bench, and the operating-point settings). The reader
+worked each case by hand or in a short Icarus run of the RTL. The findings
+and where they stand are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 25 15 15
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - R18
+     - A lowest quiet code of 30 or 31 ends the search with fail high,
+       although code 31 is quiet there. The plan saturates the final code at
+       31.
+     - in use
+     - None. The rule of S5 stands, because code 31 would then sit less
+       than two codes above the lowest quiet code.
+     - logic bench cases range_edge and range_high, which expect fail
+     - Both pass (run rev_logic, model).
+   * - R19
+     - After en is low for about 0.2 to 2 us the kick's latch is still set at
+       the next enable, so no kick runs and pbias recovers on one reference
+       unit.
+     - in use, start-up
+     - A switch driven by sleep clears the sense node directly.
+     - start-up at ss_cold after drops of 1, 2 and 5 us, and the old bias
+       after 1.5 us
+     - Fixed. Quiet after 13.5, 17.2 and 21.3 us, against 89.0 us with the
+       old bias (doc/design_failures.rst section 14.6).
+   * - R20
+     - fail rises 6 clocks before done, and a cal raised in that time is
+       lost, so a repeated search does not start.
+     - in use
+     - fail is gated by the settle count like done.
+     - logic bench case range_again
+     - Fixed (run rev_logic).
+   * - R21
+     - The preset fail raises done 8 clocks after the preset begins, where
+       the block's description gave 6.
+     - in use
+     - The description gives 8.
+     - a check of the clock of done for every way that a search ends
+     - Fixed (run rev_logic).
+   * - R22
+     - The notes on the operating point gave settings other than those in
+       use.
+     - record
+     - The notes give the settings in use and the runs made under them.
+     - the whole sign-off run at every corner
+     - Fixed in doc/design_failures.rst sections 14.3 and 14.4.
+

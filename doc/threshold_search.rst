@@ -102,8 +102,7 @@ code comes from the code register.
 
 Trials run for bits 4 to 0. A trial that is not quiet keeps its bit. The
 largest code that is not quiet plus one is the lowest quiet code, and the
-final code is the lowest quiet code plus two, saturating at 31. The final
-code follows the
+final code is the lowest quiet code plus two. The final code follows the
 last preset in place of an approach code. wake is judged at the end of its
 fourth clock, with every edge captured from the third, and done rises 6
 clocks after the final code is applied.
@@ -130,15 +129,15 @@ fail rise at the same clock, and on fail the code is 31.
    * - wake high or moving by the end of the fourth clock of the final code
      - 6 clocks after the final code
      - high
-   * - code 31 not quiet
+   * - lowest quiet code above 29, code 31 not quiet included
      - 8 clocks after the end of the last window
      - high
    * - wake low at the end of a preset
      - 8 clocks after that preset begins
      - high
 
-A lowest quiet code of 30 or 31 gives code 31 with less than two codes of
-margin, and fail stays low if wake is low under it.
+A lowest quiet code of 30 or 31 fails, because code 31 would then sit less
+than two codes above it.
 
 done and fail stay high until a cal is accepted, en falls or reset. A cal
 raised once they are high is accepted and starts a new search.
@@ -165,7 +164,7 @@ again after a change of about 20 C.
 The logic bench runs threshold_search beside the chain model in Verilator,
 one case a run, at fixed seed 1, and the reset test runs it alone in Icarus
 Verilog. The figures below come from the model, in the run
-build/work/fix_logic of the logic bench. The release is taken from the
+build/work/rev_logic of the logic bench. The release is taken from the
 model's mean filter output over 32 clocks after done, and the clocks are
 counted from the rise of cal to done.
 
@@ -204,13 +203,13 @@ counted from the rise of cal to done.
      - passes
    * - offset 17.5 mV
      - 30
-     - 31
+     - 31, fail
      -
      - 483
      - passes
    * - offset 19.5 mV
      - 31
-     - 31
+     - 31, fail
      -
      - 315
      - passes

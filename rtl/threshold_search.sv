@@ -153,8 +153,6 @@ module threshold_search (
     logic [4:0] final_code;
     logic       last_trial;
     logic       out_of_range;
-    logic [4:0] sum;
-    logic       carry;
 
     always_comb begin
         lowest = trial_code & ~{trial_code[3:0] | {trial_code[2:0], 1'b0}
@@ -164,13 +162,11 @@ module threshold_search (
         judged       = trial_code ^ (lowest >> 1) ^ (activity_sync ? 5'd0 : lowest);
         last_trial   = trial_code[0];
 
-        // After the last trial judged is the largest code that is not quiet.
-        // The final code saturates at 31, and only a loud code 31 is out of
-        // range.
-        {carry, sum} = {1'b0, trial_code[4:1], activity_sync}
-                     + {1'b0, MARGIN} + 6'd1;
-        final_code   = sum | {5{carry}};
-        out_of_range = &{trial_code[4:1], activity_sync};
+        // After the last trial judged is the largest code that is not quiet,
+        // and the carry marks a final code above 31. A lowest quiet code of
+        // 30 or 31 fails, because its final code would lack the margin.
+        {out_of_range, final_code} = {1'b0, trial_code[4:1], activity_sync}
+                                   + {1'b0, MARGIN} + 6'd1;
     end
 
     // -------------------------------------------------------------------------

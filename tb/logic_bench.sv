@@ -237,17 +237,6 @@ module logic_bench;
         if (code !== 5'd31) failure($sformatf("%s: code %0d on fail, expected 31", name, code));
     endtask
 
-    // A lowest quiet code of 30 or 31 leaves less than two codes of margin,
-    // so the release check does not apply.
-    task automatic check_saturated(input string name, input int search_clocks);
-        figure_int({"lowest_quiet_code_", name}, model_lowest_quiet());
-        figure_int({"found_code_",        name}, int'(code));
-        figure_int({"search_clocks_",     name}, search_clocks);
-        expect_outputs({name, " saturated"}, 1'b1, 1'b0);
-        check_done_clock(name, 1'b1);
-        if (code !== 5'd31) failure($sformatf("%s: code %0d, expected 31", name, code));
-    endtask
-
     // -------------------------------------------------------------------------
     // Cases
     // -------------------------------------------------------------------------
@@ -316,15 +305,6 @@ module logic_bench;
         check_failed(name, search_clocks, 1'b0);
     endtask
 
-    task automatic case_saturated(input string name);
-        int search_clocks;
-        int start;
-        power_up();
-        enable_and_calibrate(SETTLE_CLOCKS, start);
-        wait_done(start, search_clocks);
-        check_saturated(name, search_clocks);
-    endtask
-
     // A cal one clock after fail rises must start a second search.
     task automatic case_fail_repeat(input string name);
         int search_clocks;
@@ -382,7 +362,6 @@ module logic_bench;
             "typical":     case_typical(name);
             "single":      case_single(name);
             "fail":        case_fail(name);
-            "saturated":   case_saturated(name);
             "fail_repeat": case_fail_repeat(name);
             "final_wake":  case_final_wake(name);
             default:       $fatal(1, "bench: unknown kind %s", kind);

@@ -68,9 +68,10 @@ change, because the DAC step follows U_T and the comparator offset does not. The
 be repeated after a larger change.
 
 The DAC spans -24 to +22.5 mV at the filter output. With 5 mV of hysteresis
-it covers RF-off offsets from -21.5 to +17 mV, because code 0 must still raise
-wake and the lowest quiet code must be 29 or less to leave room for its
-two-code margin.
+it covers RF-off offsets from -21.5 to +17 mV with the full two-code margin,
+because code 0 must still raise wake and the lowest quiet code must be 29 or
+less to leave room for the margin. Up to about +20 mV the search still ends
+at code 31, with less margin.
 
 ## 3 Results
 
