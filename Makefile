@@ -91,7 +91,7 @@ $(FLOW_RESULTS)/6_final.odb: $(FLOW_SOURCES)
 	@cat $(FLOW_WORK)/time.log
 
 doc/logic_layout.png: $(FLOW_RESULTS)/6_final.odb layout/picture.py
-	python3 layout/picture.py $(FLOW_RESULTS)/6_final.gds $@
+	python3 layout/picture.py $(FLOW_RESULTS)/6_final.gds $@ 600
 
 clean:
 	rm -rf build

@@ -1,5 +1,5 @@
 # ==============================================================================
-# picture.py          PNG of the drawn core for the datasheet
+# picture.py          PNG of a layout for the datasheet
 # ==============================================================================
 
 import os
@@ -9,6 +9,7 @@ import klayout.db
 import klayout.lay
 
 gds, png = sys.argv[1], sys.argv[2]
+size = int(sys.argv[3]) if len(sys.argv) > 3 else 1200
 technology = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/tech")
 
 view = klayout.lay.LayoutView()
@@ -18,4 +19,4 @@ if os.path.isfile(properties):
     view.load_layer_props(properties)
 view.max_hier()
 view.zoom_fit()
-view.save_image(png, 1200, 1200)
+view.save_image(png, size, size)
