@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import csv
+import glob
 import json
 import os
 import sys
@@ -17,10 +18,7 @@ SOURCE_OF_BENCH = {
     "flow":   "routed logic",
 }
 
-SOURCE_OF_NETLIST = {
-    "extracted": "extracted core",
-    "schematic": "schematic",
-}
+EXTRACTED_MARK = "core, extracted by the project"
 
 
 # ------------------------------------------------------------------------------
@@ -49,10 +47,27 @@ def read_values(path):
     return values
 
 
-def read_status(path):
+STATUS_WORDS = {"pass": "met", "fail": "missed"}
+
+
+def read_status(path, pending):
+    """Each row's verdict, with a missed row on the open items marked open."""
     with open(path) as handle:
         report = json.load(handle)
-    return {item["name"]: item["status"] for item in report["checks"]["spec"]["items"]}
+    opened = set()
+    if os.path.isfile(pending):
+        with open(pending) as handle:
+            for line in handle:
+                key = line.split()[0] if line.strip() and not line.startswith("#") else ""
+                if key.count(":") == 2 and key.split(":")[1] == "spec":
+                    opened.add(key.split(":")[2])
+    status = {}
+    for item in report["checks"]["spec"]["items"]:
+        word = STATUS_WORDS.get(item["status"], item["status"])
+        if word == "missed" and item["name"] in opened:
+            word = "missed, open"
+        status[item["name"]] = word
+    return status
 
 
 # ------------------------------------------------------------------------------
@@ -77,15 +92,20 @@ def value_text(entries):
     return f"{numbers[0]:.4g}"
 
 
-def source_text(row, entries):
+def source_text(row, folder):
+    """Where a figure comes from, by its bench and the cells that the bench ran."""
     bench = row["figure"].split(".")[0]
     if bench in SOURCE_OF_BENCH:
         return SOURCE_OF_BENCH[bench]
-    netlists = sorted({netlist for cell in entries.values() for _, netlist, _ in cell})
-    return ", ".join(SOURCE_OF_NETLIST.get(netlist, netlist) for netlist in netlists)
+    cells = glob.glob(os.path.join(folder, bench, "*", "cells.spice"))
+    if not cells:
+        return "not run"
+    with open(cells[0]) as handle:
+        extracted = EXTRACTED_MARK in handle.read()
+    return "extracted core, other blocks schematic" if extracted else "schematic"
 
 
-def table(rows, values, status):
+def table(rows, values, status, folder):
     lines = [
         ".. list-table::",
         "   :header-rows: 1",
@@ -107,13 +127,13 @@ def table(rows, values, status):
             f"     - {limit_text(row)}",
             f"     - {row.get('unit', '')}",
         ] + [f"     - {value_text(entries.get(corner, []))}" for corner in CORNERS] + [
-            f"     - {source_text(row, entries)}",
+            f"     - {source_text(row, folder)}",
             f"     - {state}",
         ]
     return lines
 
 
-def markdown_table(rows, values, status):
+def markdown_table(rows, values, status, folder):
     lines = ["| Row | Limit | Unit | " + " | ".join(CORNERS) + " | Source | Status |",
              "|---|---|---|" + "---|" * len(CORNERS) + "---|---|"]
     for row in rows:
@@ -123,7 +143,7 @@ def markdown_table(rows, values, status):
             state = "printed" if entries else "not measured"
         cells = [value_text(entries.get(corner, [])) for corner in CORNERS]
         lines.append(f"| {row['name']} | {limit_text(row)} | {row.get('unit', '')} | "
-                     + " | ".join(cells) + f" | {source_text(row, entries)} | {state} |")
+                     + " | ".join(cells) + f" | {source_text(row, folder)} | {state} |")
     return lines
 
 
@@ -186,7 +206,7 @@ def main(arguments):
             return 1
     rows = read_rows(configuration)
     values = read_values(os.path.join(folder, "values.csv"))
-    status = read_status(report)
+    status = read_status(report, os.path.join(os.path.dirname(configuration), "pending"))
     if not values:
         print("Error: the run holds no values")
         return 1
@@ -196,11 +216,11 @@ def main(arguments):
         "",
     ]
     with open(output, "w") as handle:
-        handle.write("\n".join(header + table(rows, values, status)) + "\n")
+        handle.write("\n".join(header + table(rows, values, status, folder)) + "\n")
     with open(margins, "w") as handle:
         handle.write("\n".join(header + margin_table(rows, values)) + "\n")
     with open(markdown, "w") as handle:
-        handle.write("\n".join(markdown_table(rows, values, status)) + "\n")
+        handle.write("\n".join(markdown_table(rows, values, status, folder)) + "\n")
     print(f"wrote {output}, {margins} and {markdown} with {len(rows)} rows")
     return 0
 

@@ -11,93 +11,78 @@
    * - comparator
      - ff_hot
      - 1
-     - 3.9
-     - 3.9
+     - 3.1
+     - 3.1
    * - comparator
      - ss_cold
      - 1
-     - 3.9
-     - 3.9
+     - 3.2
+     - 3.2
    * - comparator
      - tt
      - 1
-     - 3.9
-     - 3.9
+     - 3.1
+     - 3.1
    * - decode
      - ff_hot_rf_mv_40
      - 1
-     - 20.0
-     - 20.0
+     - 24.3
+     - 24.3
    * - decode
      - ss_cold_rf_mv_40
      - 1
-     - 20.6
-     - 20.6
+     - 24.5
+     - 24.5
    * - decode
      - tt_rf_mv_25
      - 1
-     - 20.0
-     - 20.0
+     - 25.5
+     - 25.5
    * - decode
      - tt_rf_mv_40
      - 1
-     - 20.3
-     - 20.3
-   * - detector
-     - ff_hot
-     - 1
-     - 5.1
-     - 5.1
-   * - detector
-     - ss_cold
-     - 1
-     - 5.1
-     - 5.1
-   * - detector
-     - tt
-     - 1
-     - 5.1
-     - 5.1
+     - 24.4
+     - 24.4
    * - filter
      - ff_hot
      - 1
-     - 0.2
-     - 0.2
+     - 0.1
+     - 0.1
    * - filter
      - ss_cold
      - 1
-     - 0.5
-     - 0.5
+     - 1.8
+     - 1.8
    * - filter
      - tt
      - 1
-     - 0.3
-     - 0.3
+     - 1.4
+     - 1.4
    * - offset
      - tt, all samples
      - 30
-     - 7.3
-     - 0.3
+     - 5.9
+     - 0.2
    * - power
      - tt
      - 1
-     - 1.4
-     - 1.4
+     - 1.9
+     - 1.9
    * - quiet
      - ff_hot
      - 1
-     - 6.0
-     - 6.0
+     - 7.6
+     - 7.6
    * - quiet
      - ss_cold
      - 1
-     - 6.7
-     - 6.7
+     - 8.1
+     - 8.1
    * - quiet
      - tt
      - 1
-     - 6.4
-     - 6.4
+     - 8.1
+     - 8.1
    * - stability
      - ff_hot
      - 1
@@ -106,35 +91,35 @@
    * - stability
      - ss_cold
      - 1
-     - 0.1
-     - 0.1
+     - 3.8
+     - 3.8
    * - stability
      - tt
      - 1
-     - 0.2
-     - 0.2
+     - 0.4
+     - 0.4
    * - startup
      - ss_cold
      - 1
-     - 7.5
-     - 7.5
+     - 9.5
+     - 9.5
    * - supply
      - ff_hot
      - 1
-     - 0.6
-     - 0.6
+     - 0.9
+     - 0.9
    * - supply
      - ss_cold
      - 1
-     - 0.7
-     - 0.7
+     - 1.4
+     - 1.4
    * - supply
      - tt
      - 1
-     - 0.6
-     - 0.6
+     - 1.0
+     - 1.0
    * - all
      - 
-     - 54
-     - 146.7
-     - 20.6
+     - 51
+     - 160.2
+     - 25.5

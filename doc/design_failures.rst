@@ -727,7 +727,7 @@ difference is listed in signoff/pending as a bench limit (carrier-grid).
 ===================================
 
 10.1 Extracted cutoff 12% under the schematic
---------------------------------------------
+---------------------------------------------
 
 With 1 pF integrating capacitors the extracted core's cutoff was 67.6 kHz
 at tt, 66.4 kHz at ss_cold and 67.8 kHz at ff_hot (core_filter, runs
@@ -775,7 +775,7 @@ add their own 20%, so a floor of 72 kHz at ff_hot_wcs puts ss_cold_bcs near
 with bcs, where the spreads cancel.
 
 10.2 Release slowed by the detector gate
----------------------------------------
+----------------------------------------
 
 With the new capacitors and the 30 nA legs, wake fell 8.80 us after the
 carrier at ss_cold (scratch copy of decode with act, rep, the gate nodes,
@@ -810,7 +810,7 @@ bench, runs kick_c_ss_cold and kick915_c_ss_cold), so its source is not
 located yet. Its recovery is set by the gate network, not by the leg.
 
 10.3 Leg current
----------------
+----------------
 
 The legs now run at 40 nA instead of 30 nA, with the load, the lower shifter
 and the upper shifter scaled to match, and the leg's recovery at act falls
@@ -855,7 +855,7 @@ width of its counterpart in the vref branch. The upper shifter has 10
 fingers where 10.7 would match, which lowers the drain by about 2 mV.
 
 10.4 Release after the change
-----------------------------
+-----------------------------
 
 The decode bench at 40 mV with the 0.75 pF capacitors and the 40 nA legs
 gave the figures below (extracted core, runs decode_c_tt, decode_c_ss_cold,
@@ -895,7 +895,7 @@ The decode bench was not run at the ff_hot_wcs crossing, where the cutoff
 is lowest.
 
 10.5 Rows lost by the smaller capacitors
----------------------------------------
+----------------------------------------
 
 The filter bench of this revision simulates the schematic filter alone,
 without the drawn wiring, and now reads 99.0 kHz at tt, 94.9 kHz at ss_cold and 101.6 kHz at
@@ -1150,7 +1150,7 @@ left 13. Density is the chip's after its fill, so the flow bench counts
 these items apart from the violations and prints them.
 
 14 Power
-==========
+========
 
 14.1 Power over its limit with the faster legs
 ----------------------------------------------

@@ -182,7 +182,7 @@ so the margin becomes
     margin(T2) = 2 s(T1) + (c - 16) (s(T2) - s(T1)),  with s(T) = s(T1) T2 / T1.
 
 A code above 16 loses margin as the die cools and a code below 16 as it heats.
-With the code at either end of the range, |c - 16| is 15 or 16, and one step
+With the code at either end of the range, the magnitude of c - 16 is 15 or 16, and one step
 of margin is left after a change of T1 / 15, about 20 K at 300 K. The search is
 therefore repeated after the die temperature has moved by more than 20 C. With
 the second review's case (code 29 found at 70 C, step 1.715 mV, cooled to 0 C

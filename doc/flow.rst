@@ -102,9 +102,8 @@ are not checked, because the synchronisers take any phase.
 The flow bench (benches/flow.py) reads the flow's reports and times the
 routed netlist with OpenSTA on the flow's own parasitic extraction (OpenRCX),
 once at the slow and once at the fast Liberty, with the constraints above.
-The figures below are from the run flow_lp4 of `signoff sim
-signoff/saswur.toml flow`, on the routed layout of the flow run of this
-revision.
+The figures below are from the flow bench of the CI run of commit fe2c60b
+(doc/run_times.rst section 1), on the routed layout of that run.
 
 .. list-table::
    :header-rows: 1
@@ -122,14 +121,14 @@ revision.
      - 0
    * - flow.setup_slack_ns
      - at least 0
-     - 9.1947
-     - 9.6837
-     - 9.1947
+     - 9.2497
+     - 9.7038
+     - 9.2497
    * - flow.hold_slack_ns
      - at least 0
-     - 0.3027
-     - 0.1277
-     - 0.1277
+     - 0.3091
+     - 0.1297
+     - 0.1297
 
 The violations add the detailed router's last count, the antenna check's net
 and pin violations and the layout rules of the KLayout check, and each of
@@ -158,8 +157,10 @@ read the routed database with OpenROAD's OpenSTA at the typical Liberty
 this Liberty is the nearest view. In the waiting state done is high, clk
 runs at 32.768 kHz and every other input is still, so the enable of the
 clock gate is low. The script sets that enable's activity and duty to 0,
-and the gated clock and every flip-flop stand still. The routed logic then
-draws 35.92 nW, as follows.
+and the gated clock and every flip-flop stand still. In the CI run the routed
+logic drew 34.71 nW, and with the analog part's 0.6626 uW the power row read
+0.6973 uW. The split below is from the run flow_lp3, of the version before the
+fixes of doc/design_failures.rst sections 12.7 and 12.8, which drew 35.92 nW.
 
 .. list-table::
    :header-rows: 1

@@ -80,83 +80,80 @@ layout/core.tcl from the kit's Magic generators. Its configuration
 signoff/core.toml checks DRC, LVS and extraction and holds the filter
 cutoff on the core alone, and it ends SIGNOFF PASS. Every receiver bench that
 instantiates the core simulates its extraction, with parallel fingers merged
-by layout/merge_fingers.py. The other blocks are simulated from their
-schematics. The Source column says which. The real-number model, the logic
-and its flow are not built yet, and their rows stand in signoff/pending.
-
-The table below holds every row of signoff/saswur.toml at the corners it
-names. The figures come from one `.ci/run` on a clean clone with an empty
-HOME, which ran the whole sign-off on an 8-core machine. Two benches were
-re-run with `signoff sim` after a fix to the bench alone. The offset bench
-lost one of its 30 samples in that run to a time step too small at the
-comparator's snap, and its rows come from the 30 samples run after its
-current tolerance was relaxed. The detector bench probed an internal name of
-the core that the extraction does not keep, and its rows come from a run at
-tt after the fix.
-
-| Row | Figure | Limit | tt | ss_cold | ff_hot | Source |
-| --- | --- | --- | --- | --- | --- | --- |
-| function_typical | decode.bit_errors | at most 0 | 0 |  |  | extracted core |
-| decode_40mv | decode.bit_errors | at most 0 | 0 | 0 | 0 | extracted core |
-| quiet_rf_off | quiet.transitions | at most 0 | 0 | 0 | 0 | extracted core |
-| supply_gain | supply.gain_db | at most -36 dB | -55.0 | -58.1 | -59.1 | extracted core |
-| cutoff | filter.cutoff_khz | at least 49 and at most 91 kHz | 81.4 | 80.4 | 81.1 | extracted core |
-| offset_trimmed | offset.trimmed_mv | at least -1.5 and at most 1.5 mV | -0.68 to +0.74 (30 samples) |  |  | schematic, offset re-run |
-| power | power.total_uw | at most 0.7 uW | 0.694 |  |  | extracted core |
-| model_step | model.step_error_pct | at most 15 % |  |  |  | not built |
-| bias_loop_margin | stability.bias_pm_deg | at least 45 deg | 83.5 | 83.4 | 83.9 | schematic |
-| cm_loop_margin | stability.cm_pm_deg | at least 45 deg | 64.4 | 65.7 | 64.3 | schematic |
-| startup | startup.quiet_us | at most 200 us |  | 111.6 |  | extracted core |
-| logic_bench | logic.failures | at most 0 |  |  |  | not built |
-| logic_reset | logic.unknown_outputs | at most 0 |  |  |  | not built |
-| flow_violations | flow.violations | at most 0 |  |  |  | not built |
-| flow_setup | flow.setup_slack_ns | at least 0 ns |  |  |  | not built |
-| flow_hold | flow.hold_slack_ns | at least 0 ns |  |  |  | not built |
-| decode_25mv | decode.bit_errors | at most 0 (stretch) | 0 |  |  | extracted core |
-| supply_gain_stretch | supply.gain_db | at most -46 dB (stretch) | -55.0 | -58.1 | -59.1 | extracted core |
-| offset_untrimmed | offset.untrimmed_mv | printed (stretch) | -14.8 to +18.6 (30 samples) |  |  | schematic, offset re-run |
-| decode_mcu_sampling | decode.mcu_errors | at most 0 | 0 | 0 | 0 | extracted core |
-| preset_sets_wake | decode.preset_high | at least 1 | 1 | 1 | 1 | extracted core |
-| quiet_code_in_range | decode.stair_code | at most 29 | 18 | 18 | 18 | extracted core |
-| release_margin | decode.release_mv | at least 0 mV | 2.08 | 1.86 | 3.49 | extracted core |
-| decode_rise | decode.rise_us | printed (stretch) | 2.74 | 2.61 | 3.16 | extracted core |
-| decode_fall | decode.fall_us | printed (stretch) | 7.22 | 8.02 | 5.91 | extracted core |
-| startup_ready | startup.ready_us | printed (stretch) |  | 111.6 |  | extracted core |
-| comparator_edges | comparator.edges_per_crossing | at least 1 and at most 1 | 1 | 1 | 1 | schematic |
-| detector_drain | detector.vd0_ut | printed (stretch) | 1.51 |  |  | extracted core, detector re-run |
-| detector_step | detector.step40_mv | printed (stretch) | 21.4 |  |  | extracted core, detector re-run |
-| filter_q | filter.q | printed (stretch) | 0.697 | 0.704 | 0.691 | extracted core |
-| filter_compression | filter.compression_pct | printed (stretch) | 1.65 | 1.47 | 1.51 | extracted core |
-| offset_hysteresis | offset.hysteresis_mv | printed (stretch) | 5.03 to 6.45 (30 samples) |  |  | schematic, offset re-run |
-
-The comparator's own bench (schematic) gives the figures below, from the same
-CI run.
-
-| Figure | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| comparator.hysteresis_mv | 5.5 | 4.8 | 5.8 |
-| comparator.release_delay_us (8 mV/us) | 0.345 | 0.387 | 0.308 |
-| comparator.release_delay_slow_us (4 mV/us) | 0.420 | 0.476 | 0.363 |
-
-The 30 mismatch samples trim at codes 3 to 26. The decode timing comes from
-a carrier grid that reads the detector step low and the fall early
-(carrier-grid in signoff/pending, doc/design_failures.rst section 9).
-Runs outside CI (crossings, a longer staircase step, start-up after sleep and
-with a burst) are in doc/design_review.rst section 5 and doc/crossings.rst.
-The CPU time of each bench is in doc/run_times.rst.
+by layout/merge_fingers.py, and the other blocks from their schematics.
 
 The real-number model of the chain (model/, `make model`) runs in Icarus
 Verilog and Verilator with identical records. Its parameters come from
 block runs that the model and record benches make at their own corner
-through the extracted core. The model bench compares the model with the
-transistors on the 40 mV step, 5 us into the carrier, and printed
-step_error_pct of -1.6, -1.1 and -1.5% at tt, ss_cold and ff_hot. The
-detector rows detector_drain and detector_step are now printed by that
-bench (model.vd0_ut, model.step40_mv), and benches/detector.sp stays a
+through the extracted core. The model bench compares the model with a
+transistor run of the extracted core with its bias and OTA on the 40 mV
+step (model_step). It also prints the detector figures (detector_drain,
+detector_step) from that transistor run, and benches/detector.sp stays a
 `make detector` target. Every figure of the record bench (record.*) and
 doc/false_wakes.png comes from the model. These are 2,000-bit records with
 ripple, noise from .noise and an interferer, at the code that
 threshold_search finds beside the model.
+
+The table below holds every row of signoff/saswur.toml at the corners it
+names, with the source of each figure. It was written by
+benches/results_table.py from one `.ci/run` of commit fe2c60b on a clean
+clone with an empty HOME, on an 8-core machine, which ended SIGNOFF OPEN with
+exit 0. The one row it left open is record_40mv. The model's 40 mV record
+misses at the 9.5 us sample at tt and ss_cold on late releases, and reads
+without error at every corner when sampled as an MCU would
+(record_mcu_40mv). Its cause and the open items are in signoff/pending. The
+datasheet gives the same results with the margins.
+
+| Row | Limit | Unit | tt | ss_cold | ff_hot | Source | Status |
+|---|---|---|---|---|---|---|---|
+| function_typical | at most 0 |  | 0 |  |  | extracted core, other blocks schematic | met |
+| decode_40mv | at most 0 |  | 0 | 0 | 0 | extracted core, other blocks schematic | met |
+| quiet_rf_off | at most 0 |  | 0 | 0 | 0 | extracted core, other blocks schematic | met |
+| supply_gain | at most -36 | dB | -51.92 | -55.22 | -55.39 | extracted core, other blocks schematic | met |
+| cutoff | at least 49, at most 91 | kHz | 81.56 | 80.46 | 81.11 | extracted core, other blocks schematic | met |
+| offset_trimmed | at least -1.5, at most 1.5 | mV | -0.7678 to 0.821 (30 samples) |  |  | schematic | met |
+| power | at most 0.7 | uW | 0.6973 |  |  | extracted core, other blocks schematic | met |
+| model_step | at most 15 | % | -1.107 | -1.175 | -0.8422 | model against extracted core | met |
+| bias_loop_margin | at least 45 | deg | 83.25 | 82.86 | 83.98 | extracted core, other blocks schematic | met |
+| cm_loop_margin | at least 45 | deg | 63.84 | 65.08 | 63.74 | extracted core, other blocks schematic | met |
+| startup | at most 200 | us |  | 110.6 |  | extracted core, other blocks schematic | met |
+| logic_bench | at most 0 |  | 0 |  |  | RTL | met |
+| logic_reset | at most 0 |  | 0 |  |  | RTL | met |
+| flow_violations | at most 0 |  | 0 |  |  | routed logic | met |
+| flow_setup | at least 0 | ns | 9.25 |  |  | routed logic | met |
+| flow_hold | at least 0 | ns | 0.1297 |  |  | routed logic | met |
+| decode_25mv | at most 0 |  | 0 |  |  | extracted core, other blocks schematic | printed |
+| supply_gain_stretch | at most -46 | dB | -51.92 | -55.22 | -55.39 | extracted core, other blocks schematic | printed |
+| offset_untrimmed | printed | mV | -18.08 to 15.94 (30 samples) |  |  | schematic | printed |
+| decode_mcu_sampling | at most 0 |  | 0 | 0 | 0 | extracted core, other blocks schematic | met |
+| preset_sets_wake | at least 1 |  | 1 | 1 | 1 | extracted core, other blocks schematic | met |
+| quiet_code_in_range | at most 29 |  | 18 | 18 | 18 | extracted core, other blocks schematic | met |
+| release_margin | at least 0 | mV | 2.229 | 2.089 | 3.664 | extracted core, other blocks schematic | met |
+| decode_rise | printed | us | 2.748 | 2.607 | 3.183 | extracted core, other blocks schematic | printed |
+| decode_fall | printed | us | 7.197 | 8.066 | 5.829 | extracted core, other blocks schematic | printed |
+| startup_ready | printed | us |  | 110.6 |  | extracted core, other blocks schematic | printed |
+| comparator_edges | at least 1, at most 1 |  | 1 | 1 | 1 | schematic | met |
+| detector_drain | printed | U_T | 1.525 | 1.564 | 1.509 | model against extracted core | printed |
+| detector_step | printed | mV | 18.39 | 19.72 | 16.57 | model against extracted core | printed |
+| filter_q | printed |  | 0.697 | 0.7039 | 0.6912 | extracted core, other blocks schematic | printed |
+| filter_compression | printed | % | 1.651 | 1.478 | 1.507 | extracted core, other blocks schematic | printed |
+| offset_hysteresis | printed | mV | 5.192 to 6.642 (30 samples) |  |  | schematic | printed |
+| record_40mv | at most 0 |  | 30 | 147 | 0 | model | missed, open |
+| record_mcu_40mv | printed |  | 0 | 0 | 0 | model | printed |
+| search_cooled_20c | at least 0 | mV | 2.406 | 2.438 | 2.577 | model | met |
+| record_false_wakes_40mv | printed |  | 0 | 0 | 0 | model | printed |
+| record_25mv | printed |  | 6 | 19 | 0 | model | printed |
+| record_false_wakes_25mv | printed |  | 0 | 0 | 0 | model | printed |
+| record_false_wakes_off | printed |  | 0 | 0 | 0 | model | printed |
+| search_cooled_70c | printed | mV | -0.8765 | -1.596 | -1.053 | model | printed |
+| search_single_trial_below | printed | % | 36 | 8 | 64 | model | printed |
+| search_single_trial_at | printed | % | 0 | 0 | 0 | model | printed |
+
+The decode timing comes from a carrier grid that reads the detector step low
+and the fall early (carrier-grid in signoff/pending, doc/design_failures.rst
+section 9), which the model's later releases reflect. Runs outside CI are in
+doc/design_review.rst sections 5 and 6 and doc/crossings.rst. The CPU time of
+each bench is in doc/run_times.rst.
 
 ## 4 Use
 
