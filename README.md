@@ -160,7 +160,7 @@ each bench is in doc/run_times.rst.
 Two commands set up a fresh machine. The first runs the receiver decoding
 0110 at 40 mV at the typical corner, from the code staircase to the decode
 window, and writes build/demo/decode.png with the RF envelope, the filter
-output and wake. It takes about 21 CPU minutes, most of them in the 20 us of
+output and wake. It takes about 24 CPU minutes, most of them in the 20 us of
 915 MHz carrier. The second runs what CI runs: the measurement tests and the
 whole sign-off.
 
