@@ -105,45 +105,34 @@ def source_text(row, folder):
     return "extracted core, other blocks schematic" if extracted else "schematic"
 
 
-def table(rows, values, status, folder):
-    lines = [
-        ".. list-table::",
-        "   :header-rows: 1",
-        "",
-        "   * - Row",
-        "     - Limit",
-        "     - Unit",
-    ] + [f"     - {corner}" for corner in CORNERS] + [
-        "     - Source",
-        "     - Status",
-    ]
+HEADINGS = ["Row", "Limit", "Unit"] + CORNERS + ["Source", "Status"]
+
+
+def result_cells(rows, values, status, folder):
+    """One list of cells for each row, in the order of HEADINGS."""
+    table_rows = []
     for row in rows:
         entries = values.get(row["name"], {})
         state = status.get(row["name"], "not run")
         if row.get("stretch"):
             state = "printed" if entries else "not measured"
-        lines += [
-            f"   * - {row['name']}",
-            f"     - {limit_text(row)}",
-            f"     - {row.get('unit', '')}",
-        ] + [f"     - {value_text(entries.get(corner, []))}" for corner in CORNERS] + [
-            f"     - {source_text(row, folder)}",
-            f"     - {state}",
-        ]
+        table_rows.append([row["name"], limit_text(row), row.get("unit", "")]
+                          + [value_text(entries.get(corner, [])) for corner in CORNERS]
+                          + [source_text(row, folder), state])
+    return table_rows
+
+
+def table(rows, values, status, folder):
+    lines = [".. list-table::", "   :header-rows: 1", ""]
+    for cells in [HEADINGS] + result_cells(rows, values, status, folder):
+        lines += [f"   * - {cells[0]}"] + [f"     - {cell}" for cell in cells[1:]]
     return lines
 
 
 def markdown_table(rows, values, status, folder):
-    lines = ["| Row | Limit | Unit | " + " | ".join(CORNERS) + " | Source | Status |",
-             "|---|---|---|" + "---|" * len(CORNERS) + "---|---|"]
-    for row in rows:
-        entries = values.get(row["name"], {})
-        state = status.get(row["name"], "not run")
-        if row.get("stretch"):
-            state = "printed" if entries else "not measured"
-        cells = [value_text(entries.get(corner, [])) for corner in CORNERS]
-        lines.append(f"| {row['name']} | {limit_text(row)} | {row.get('unit', '')} | "
-                     + " | ".join(cells) + f" | {source_text(row, folder)} | {state} |")
+    lines = ["| " + " | ".join(HEADINGS) + " |", "|" + "---|" * len(HEADINGS)]
+    for cells in result_cells(rows, values, status, folder):
+        lines.append("| " + " | ".join(cells) + " |")
     return lines
 
 
