@@ -181,6 +181,30 @@ CPU_LINE = "shell python3 $ROOT/benches/cpu_time.py\n"
 # Block runs
 # ------------------------------------------------------------------------------
 
+def ac_response(prefix):
+    """Operating point and differential AC response, printed as PREFIXcutoff_khz, gain, quality."""
+    return f"""let {prefix}cutoff_khz = 0
+let {prefix}gain = 0
+let {prefix}quality = 0
+optran 0 1 1 100n 1m 0
+op
+ac dec 40 100 10meg
+let response = (v(outp) - v(outn)) / (v(rep) - v(act))
+let hmag  = mag(response)
+let hnorm = hmag / hmag[0]
+let hph   = cph(response) * 180 / pi
+meas ac f3db when hnorm=0.70711 fall=1
+meas ac f90  when hph=-90 fall=1
+meas ac h90  find hnorm at=f90
+let {prefix}cutoff_khz = f3db / 1e3
+let {prefix}gain = hmag[0]
+let {prefix}quality = h90
+echo "{prefix}cutoff_khz = $&{prefix}cutoff_khz"
+echo "{prefix}gain = $&{prefix}gain"
+echo "{prefix}quality = $&{prefix}quality"
+"""
+
+
 def filter_run(folder, ramp_ms=2.0):
     """AC response and DC transfer of the filter at code 16."""
 
@@ -196,28 +220,9 @@ Grep         rep      0        drive 0  1n
 .csparam vdd_level = {vdd}
 .option method=gear reltol=1e-4
 .control
-let cutoff_khz = 0
-let gain = 0
-let quality = 0
 let compression_pct = 0
 let gain_small = 0
-optran 0 1 1 100n 1m 0
-op
-ac dec 40 100 10meg
-let response = (v(outp) - v(outn)) / (v(rep) - v(act))
-let hmag  = mag(response)
-let hnorm = hmag / hmag[0]
-let hph   = cph(response) * 180 / pi
-meas ac f3db when hnorm=0.70711 fall=1
-meas ac f90  when hph=-90 fall=1
-meas ac h90  find hnorm at=f90
-let cutoff_khz = f3db / 1e3
-let gain = hmag[0]
-let quality = h90
-echo "cutoff_khz = $&cutoff_khz"
-echo "gain = $&gain"
-echo "quality = $&quality"
-alter vsleep dc = 0
+""" + ac_response("") + """alter vsleep dc = 0
 tran 1u {ramp_ms + 0.02}m
 let vod = v(outp) - v(outn)
 let vin = v(rep) - v(act)
@@ -242,26 +247,7 @@ Gact         0        act      drive 0  1n
 Grep         rep      0        drive 0  1n
 .option method=gear reltol=1e-4
 .control
-let bare_cutoff_khz = 0
-let bare_gain = 0
-let bare_quality = 0
-optran 0 1 1 100n 1m 0
-op
-ac dec 40 100 10meg
-let response = (v(outp) - v(outn)) / (v(rep) - v(act))
-let hmag  = mag(response)
-let hnorm = hmag / hmag[0]
-let hph   = cph(response) * 180 / pi
-meas ac f3db when hnorm=0.70711 fall=1
-meas ac f90  when hph=-90 fall=1
-meas ac h90  find hnorm at=f90
-let bare_cutoff_khz = f3db / 1e3
-let bare_gain = hmag[0]
-let bare_quality = h90
-echo "bare_cutoff_khz = $&bare_cutoff_khz"
-echo "bare_gain = $&bare_gain"
-echo "bare_quality = $&bare_quality"
-""" + CPU_LINE + ".endc\n.end\n"
+""" + ac_response("bare_") + CPU_LINE + ".endc\n.end\n"
     log = run_deck("bare_filter", body, folder)
     return figures(log, ["bare_cutoff_khz", "bare_gain", "bare_quality"]), cpu_seconds(log)
 
