@@ -77,7 +77,7 @@ C {lab_pin.sym} 1170 130 0 0 {name=l43 lab=vrefshift}
 C {lab_pin.sym} 1130 160 0 0 {name=l44 lab=vrefshift}
 C {lab_pin.sym} 1170 190 0 0 {name=l45 lab=vref_stack_upper}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1150 280 0 0 {name=MV1B l=20u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {series, not one 1u/60u, which sits 20% lower in vd0} 1200 270 0 0 0.2 0.2 {}
+T {series, since one long device set vd0 about 20% low} 1200 270 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1170 250 0 0 {name=l145 lab=vref_stack_upper}
 C {lab_pin.sym} 1130 280 0 0 {name=l146 lab=vrefshift}
 C {lab_pin.sym} 1170 310 0 0 {name=l147 lab=vref_stack_lower}
