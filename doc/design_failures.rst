@@ -1374,3 +1374,31 @@ the replica drain at 0.99 U_T in place of 1.56 U_T (run record_ss2). The
 noise run now starts from the ramped operating point and the other block
 runs from the stepped one, each falling back to the other start where it
 fails. The record run record_ss1 still carried the low noise figure.
+
+16.12 Search window too short for 32 repeats
+--------------------------------------------
+
+Once threshold_search judged each trial on 32 repeats, its longest search
+grew to 1,291 clocks (39.4 ms), and the record bench's run of the search
+beside the model stopped at 10 ms with no finished search (run m_record_tt).
+The run now lasts 45 ms, and the bench's single-trial figure takes 32
+repeats (run m2_record_tt).
+
+16.13 25 mV step extrapolated from too short a segment
+------------------------------------------------------
+
+After the bias's sense branch changed, the record bench's fit at ff_hot read
+the 25 mV step as 19.3 mV against 18.1 mV at 40 mV and stopped, because the
+three-point extrapolation of a 1.2 us segment is ill-conditioned where the
+leg's approach is slow (run m3_record_ff_hot). The 25 mV segment is now as
+long as the 40 mV one, 2.2 us, and the fit reads 9.9 and 20.2 mV there (run
+m4_record_ff_hot, model from the extracted core).
+
+16.14 Filter run of the chain fit at ss_cold
+--------------------------------------------
+
+With the sense switch in the bias, the chain fit's filter run at ss_cold lost
+its operating point at iref from both of its starts, which stepped with a
+1 us first step (runs m_model_ss_cold and m2_model_ss_cold). The block runs'
+own stepping lines now take the 100 ns first step of the sign-off's setting
+(section 14.3), and the run went through (run m3_model_ss_cold).
