@@ -8,6 +8,7 @@ import re
 import resource
 import subprocess
 import sys
+import tomllib
 
 import numpy as np
 
@@ -44,28 +45,32 @@ def environment():
     return {name: os.environ[name] for name in names}
 
 
-# Operating point starts, each tried in turn until a run succeeds. Stepping
-# first holds the replica drain at 1.56 U_T at ss_cold, where the ramped
-# start alone leaves it at 0.99 U_T. The .noise run is the exception, because
-# from the stepped start at ss_cold it reads a fifteenth of its ramped figure.
-STEPPED = "optran 0 1 1 1u 1m 100u"
-RAMPED  = "optran 0 0 0 1u 1m 100u"
-STARTS  = [STEPPED, RAMPED]
+# replica drain under which the bias has settled starved
+STARVED_VD0_UT = 1.3
 
 
-def write_spiceinit(folder, start=STEPPED):
-    """The kit's device libraries, one thread and the operating point start."""
+def signoff_start():
+    """Operating point lines of the sign-off's own set-up."""
+    with open(os.path.join(ROOT, "signoff", "saswur.toml"), "rb") as handle:
+        lines = tomllib.load(handle).get("spice", {}).get("init")
+    if not lines:
+        raise RuntimeError("signoff/saswur.toml has no [spice] init")
+    return lines
+
+
+def write_spiceinit(folder):
+    """The kit's device libraries, one thread and the sign-off's start."""
     pdk = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2")
     osdi = os.path.join(pdk, "libs.tech", "ngspice", "osdi")
     lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
     for name in ["mosvar", "psp103", "psp103_nqs", "r3_cmc"]:
         lines.append(f"osdi {osdi}/{name}.osdi")
-    lines.append(start)
+    lines += signoff_start()
     with open(os.path.join(folder, ".spiceinit"), "w") as handle:
         handle.write("\n".join(lines) + "\n")
 
 
-def run_deck(name, body, folder, starts=STARTS):
+def run_deck(name, body, folder):
     """Runs one deck in its own folder and returns its log."""
     env = environment()
     work = os.path.join(folder, name)
@@ -77,18 +82,14 @@ def run_deck(name, body, folder, starts=STARTS):
         handle.write(f".include {env['SIGNOFF_NETLIST']}\n")
         handle.write(body.replace("$ROOT", ROOT))
 
-    logs = ""
-    for attempt, start in enumerate(starts):
-        write_spiceinit(work, start)
-        result = subprocess.run(["ngspice", "-b", deck], cwd=work, capture_output=True, text=True)
-        log = result.stdout + result.stderr
-        logs += f"* start: {start}\n" + log
-        with open(os.path.join(work, name + ".log"), "w") as handle:
-            handle.write(logs)
-        if result.returncode == 0 and not re.search(r"^\s*(Error|error):", log, re.M):
-            # figures take the last value printed, the successful run's
-            return logs + f"\nstart_attempts = {attempt + 1}\n"
-    raise RuntimeError(f"{name} run failed from every start, see {work}/{name}.log")
+    write_spiceinit(work)
+    result = subprocess.run(["ngspice", "-b", deck], cwd=work, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    with open(os.path.join(work, name + ".log"), "w") as handle:
+        handle.write(log)
+    if result.returncode != 0 or re.search(r"^\s*(Error|error):", log, re.M):
+        raise RuntimeError(f"{name} run failed, see {work}/{name}.log")
+    return log
 
 
 def figures(log, names):
@@ -337,14 +338,24 @@ def noise_run(folder):
 Rboard       rfin     0        50
 .control
 let noise_output_mv = 0
+let noise_vd0_ut = 0
 op
+let thermal = 1.380649e-23 * (273.15 + $temp) / 1.602176634e-19
+let noise_vd0_ut = v(xcore.xreplica_drain) / thermal
+echo "noise_vd0_ut = $&noise_vd0_ut"
 noise v(outp,outn) vsupply dec 20 100 10meg
 setplot noise2
 let noise_output_mv = onoise_total * 1e3
 echo "noise_output_mv = $&noise_output_mv"
 """ + CPU_LINE + ".endc\n.end\n"
-    log = run_deck("noise", body, folder, starts=[RAMPED, STEPPED])
-    return figures(log, ["noise_output_mv"]), cpu_seconds(log)
+    log = run_deck("noise", body, folder)
+    values = figures(log, ["noise_output_mv", "noise_vd0_ut"])
+
+    # A starved bias holds the replica drain near 1 U_T and reads the noise
+    # far too low, so such a run is refused rather than fitted.
+    if values["noise_vd0_ut"] < STARVED_VD0_UT:
+        raise ValueError(f"noise run started with the replica drain at {values['noise_vd0_ut']:.2f} U_T, a starved bias")
+    return values, cpu_seconds(log)
 
 
 def ripple_run(folder):
@@ -374,6 +385,26 @@ echo "ripple_residue_mv = $&ripple_residue_mv"
 """ + CPU_LINE + ".endc\n.end\n"
     log = run_deck("ripple", body, folder)
     return figures(log, ["quiet_mv", "ripple_shift_mv", "ripple_residue_mv"]), cpu_seconds(log)
+
+
+def leg_pole_run(folder):
+    """Small-signal recovery pole of the active leg, RF off."""
+    match = MATCH.replace("dc 0 ac 1", "dc 0")
+    body = SUPPLY + match + """
+Venvelope    envelope 0        0
+Iprobe       0        act      dc 0 ac 1
+.control
+let leg_pole_us = 0
+op
+ac dec 40 1k 10meg
+let leg_impedance = mag(v(act))
+let leg_corner = leg_impedance[0] / sqrt(2)
+meas ac leg_pole_hz when leg_impedance=$&leg_corner fall=1
+let leg_pole_us = 1e6 / (2 * pi * leg_pole_hz)
+echo "leg_pole_us = $&leg_pole_us"
+""" + CPU_LINE + ".endc\n.end\n"
+    log = run_deck("leg_pole", body, folder)
+    return figures(log, ["leg_pole_us"]), cpu_seconds(log)
 
 
 def carrier_run(folder, segments, stop_us):
@@ -469,22 +500,6 @@ def rise_time(time, value, start, stop, rest, level):
     if step == 0:
         raise ValueError("a rise of zero has no time constant")
     return (level * (stop - start) - area(time, value, start, stop)) / step
-
-
-def fall_time(time, value, start, stop, rest, level):
-    """Time constant of a recovery from level to rest, by its area.
-
-    The recovery cut off at stop is completed by the exponential tail of
-    its last microsecond.
-    """
-    step = level - rest
-    if step == 0:
-        raise ValueError("a fall of zero has no time constant")
-    left = window_mean(time, value, stop, 0.1) - rest
-    _, tail = settle(time, value, stop, min(1.0, (stop - start) / 2))
-    if not math.isfinite(tail):
-        raise ValueError(f"the recovery before {stop} us has no exponential tail")
-    return (area(time, value, start, stop) - rest * (stop - start) + left * tail) / step
 
 
 # ------------------------------------------------------------------------------

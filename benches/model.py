@@ -15,20 +15,29 @@ import chain_fit as fit
 # then the 40 mV step that the filter output is compared on.
 LOW_START,  LOW_STOP  = 0.5, 2.5
 HIGH_START, HIGH_STOP = 10.0, 15.0
-STOP_US               = 18.0
+STOP_US               = 15.5
 SEGMENTS              = [(LOW_START, LOW_STOP, 25), (HIGH_START, HIGH_STOP, 40)]
 
 WINDOW_US = 0.2
 
+# The model starts with its integrators empty, where the transistors start
+# from their operating point, so it runs this long before the schedule.
+MODEL_LEAD_US = 50.0
+
 
 def step_rows(code):
-    return [(0.0, 0, 0, code, 1), (LOW_START, 25, 0, code, 1), (LOW_STOP, 0, 0, code, 1),
+    rows = [(LOW_START, 25, 0, code, 1), (LOW_STOP, 0, 0, code, 1),
             (HIGH_START, 40, 0, code, 1), (HIGH_STOP, 0, 0, code, 1)]
+    return [(0.0, 0, 0, code, 1)] + [(MODEL_LEAD_US + start, *rest) for start, *rest in rows]
 
 
 def output_step(time_us, output_mv):
-    """Filter output at the end of the 40 mV carrier above its level before it."""
-    before = fit.window_mean(time_us, output_mv, HIGH_START, 0.5)
+    """Filter output at the end of the 40 mV carrier above its rest.
+
+    The rest is taken before the 25 mV segment, because that segment's
+    tail is still a few percent of the step when the 40 mV one begins.
+    """
+    before = fit.window_mean(time_us, output_mv, LOW_START, 0.4)
     return fit.window_mean(time_us, output_mv, HIGH_STOP, WINDOW_US) - before
 
 
@@ -36,7 +45,7 @@ def block_figures(folder, temperature_c):
     """Every block run of the fit, with the CPU seconds they took."""
     blocks, seconds = {}, 0.0
     for run in [fit.filter_run, fit.bare_filter_run, fit.dac_run, fit.comparator_run, fit.noise_run,
-                fit.ripple_run]:
+                fit.ripple_run, fit.leg_pole_run]:
         values, cpu = run(folder)
         blocks.update(values)
         seconds += cpu
@@ -52,7 +61,7 @@ def block_figures(folder, temperature_c):
     blocks["step25_mv"]   = low - rest
     blocks["step40_mv"]   = high - rest
     blocks["leg_rise_us"] = fit.rise_time(time_us, leg_mv, HIGH_START, HIGH_STOP, rest, high)
-    blocks["leg_fall_us"] = fit.fall_time(time_us, leg_mv, HIGH_STOP, STOP_US, rest, high)
+    blocks["leg_fall_us"] = blocks["leg_pole_us"]
     blocks["chain_step_mv"] = output_step(time_us, output_mv)
     for name in ["leg_rise_us", "leg_fall_us"]:
         if not 0.05 < blocks[name] < 20:
@@ -78,8 +87,9 @@ def main():
     parameters = os.path.join(folder, "model.params")
     fit.parameter_file(parameters, values)
 
-    _, trace = fit.run_model(binary, parameters, step_rows(16), STOP_US, folder, "step", trace_every=1)
-    model_step = output_step(trace[:, 0], trace[:, 1])
+    _, trace = fit.run_model(binary, parameters, step_rows(16), MODEL_LEAD_US + STOP_US, folder, "step",
+                             trace_every=1)
+    model_step = output_step(trace[:, 0] - MODEL_LEAD_US, trace[:, 1])
     chain_step = blocks["chain_step_mv"]
 
     # ------------------------------------------------------------------------------
@@ -88,7 +98,7 @@ def main():
 
     for name in ["vd0_ut", "step25_mv", "step40_mv", "fit_miss25_pct", "leg_rise_us", "leg_fall_us", "cutoff_khz",
                  "quality", "gain", "bare_cutoff_khz", "bare_quality", "compression_pct", "trip_mv", "release_mv", "rise_delay_us",
-                 "fall_delay_us", "noise_output_mv", "ripple_residue_mv", "ripple_shift_mv"]:
+                 "fall_delay_us", "noise_output_mv", "noise_vd0_ut", "ripple_residue_mv", "ripple_shift_mv"]:
         fit.print_figure(name, blocks[name])
     fit.print_figure("slope_factor", values["slope_factor"])
     fit.print_figure("feedthrough", values["feedthrough"])

@@ -1350,8 +1350,8 @@ burst, while the decode run's filter output (extracted core, the step-time
 record at tt) peaks at 32.8 mV after 10 us and sags to 20.2 mV by the end
 of the carrier, so its release comes early. The carrier-grid item reads the
 leg step after 20 us of carrier at 13.6 mV on the benches' grid and 19.9 mV
-on a fine one, so the sag is at least partly the grid's. Until a fine-grid
-run settles it, the model's late release stands, and the row stays open.
+on a fine one, so the sag is at least partly the grid's. Section 16.15
+gives the fine-grid runs that settled it.
 
 16.10 Vref width fault stops the filter run
 -------------------------------------------
@@ -1402,3 +1402,89 @@ its operating point at iref from both of its starts, which stepped with a
 1 us first step (runs m_model_ss_cold and m2_model_ss_cold). The block runs'
 own stepping lines now take the 100 ns first step of the sign-off's setting
 (section 14.3), and the run went through (run m3_model_ss_cold).
+
+16.15 Leg recovery slowed by the carrier grid
+---------------------------------------------
+
+The chain fit took the leg's recovery time constant from the carrier run, on
+the benches' grid of a breakpoint every fifth of a carrier period. That grid
+puts a spurious charge on the active gate. A lone detector device driven
+through the match and Cin, with Rb to a fixed bias and its drain held at
+30 mV, shows it plainly (ss_cold models). On the bench grid the gate's mean
+rises 8.4 mV during the carrier and the mean drain current rises by 48%. On
+a fixed 10.9 ps step (100 points a period) the mean stays within 0.2 mV of
+its bias and the current rises by 14.0%, against 13.5% from the
+quasi-static average of the device's own DC sweep. Fixed steps of 20 and
+50 points a period left 6.0 and 0.8 mV of rise, and the 30-point grid of
+section 9.2 was therefore no converged reference either. A relative
+tolerance of 1e-5 with free steps came close, but in the receiver at tt it
+lost the bias's operating point, so the 100-point step is the reference.
+
+In the receiver the spurious rise is 4.9 mV at tt and 6.2 mV at ss_cold
+after 2.2 us of carrier, and it decays through Rb C after the carrier, so
+it holds the leg's recovery back. One 2.2 us segment at 40 mV through the
+extracted core with ripple off compares as follows (runs coarse_tt,
+fine_tt, coarse_ss_cold and fine_ss_cold). The time constants are the
+chain fit's, by the area of the approach.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt, bench grid
+     - tt, 100 points a period
+     - ss_cold, bench grid
+     - ss_cold, 100 points a period
+   * - leg step, mV
+     - 19.70
+     - 19.48
+     - 21.25
+     - 21.57
+   * - rise time constant, us
+     - 0.987
+     - 1.016
+     - 0.927
+     - 0.989
+   * - recovery time constant, us
+     - 2.007
+     - 1.398
+     - 2.147
+     - 1.317
+   * - CPU minutes
+     - 1.3
+     - 14
+     - 1.3
+     - 14
+
+The step and the rise agree within 4%, so the chain fit keeps the carrier
+run for them. A fine-grid run costs too much for each corner of two
+benches, so the recovery is now the leg's small-signal pole, from an AC
+run of a current into act with RF off (1.21 us at tt, 1.17 us at ss_cold
+and 1.31 us at ff_hot). The pole is 13% shorter than the fine runs'
+recovery, because the recovery's tail also carries the bias loop's slow
+reply to the gate's charge. The model's records with the fine runs'
+figures in place of the pole have no bit errors at tt and ss_cold either,
+with the latest fall 9.10 us after a burst. With 1.7 us they have 7 bit
+errors at both corners.
+
+The model bench's step was measured from the filter output just before the
+40 mV segment, where the tail of the 25 mV segment still stood 0.9 to 2.3 mV
+above rest depending on the recovery. It is now measured from the rest
+before the 25 mV segment.
+
+16.16 Noise run from a starved bias
+-----------------------------------
+
+Once the noise run printed the replica drain of its operating point, the
+ramped start of section 16.11 turned out to leave the bias starved at every
+corner, with the drain at 1.03 to 1.07 U_T, and the stepped start did the same
+at ss_cold. The noise figures of the records were therefore taken on a
+starved bias. Every block run of the chain fit now starts as the sign-off's
+own benches do, from the transient operating point with a 100 ns first
+step, which signoff/saswur.toml sets. The drain is then 1.52, 1.56 and
+1.51 U_T at tt, ss_cold and ff_hot, and the noise at the filter output is
+0.700, 0.657 and 0.761 mV, against 0.650, 0.604 and 0.697 mV before. Every
+other block figure is unchanged to four digits (runs a_tt, a_ss_cold and
+a_ff_hot). The noise run refuses an operating point with the drain under
+1.3 U_T.
+

@@ -119,13 +119,6 @@ def test_rise_time_of_an_exponential():
     assert fit.rise_time(time, value, 1.0, 9.0, 0.0, 20.0) == pytest.approx(0.8, rel=0.02)
 
 
-def test_fall_time_completes_its_tail():
-    time = np.linspace(0, 3.0, 3001)
-    value = 5.0 + 20.0 * np.exp(-time / 1.5)
-    # cut off at 3 us, 13% of the step is still to come
-    assert fit.fall_time(time, value, 0.0, 3.0, 5.0, 25.0) == pytest.approx(1.5, rel=0.03)
-
-
 def test_slow_rise_reads_longer_than_fast():
     fast_time, fast = exponential(20.0, 0.5, start=0.0, stop=8.0)
     slow_time, slow = exponential(20.0, 1.5, start=0.0, stop=8.0)
