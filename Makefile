@@ -157,8 +157,12 @@ demo: cells
 # run them start in parallel and would otherwise build them at once.
 test: cells layout flow model logic
 	python3 -m pytest -q tests
-	signoff run signoff/core.toml; core=$$?; \
+	@# The core's sign-off runs beside the receiver's, which it would
+	@# otherwise hold up by about four minutes, and its log follows.
+	signoff run signoff/core.toml > build/core_signoff.log 2>&1 & core_job=$$!; \
 	signoff run signoff/saswur.toml; status=$$?; \
+	wait $$core_job; core=$$?; \
+	cat build/core_signoff.log; \
 	[ $$core -eq 0 ] || status=$$core; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 
