@@ -35,8 +35,10 @@ build/cells/%.spice: build/spice/%.spice
 	@mkdir -p build/cells
 	cp $< $@
 
+# xschem makes ~/.xschem when it first starts, and two netlisting side by
+# side race for it, so the folder is made beforehand.
 build/spice/%.spice: xschem/%.sch $(XSCHEMRC)
-	@mkdir -p build/spice
+	@mkdir -p build/spice $(HOME)/.xschem
 	cd xschem && xschem -n -s -q -x --rcfile xschemrc --tcl 'set top_is_subckt 1' \
 	    -o ../build/spice -N $*.spice $*.sch > /dev/null
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no subcircuit"; rm -f $@; exit 1; }
