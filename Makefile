@@ -82,11 +82,12 @@ FLOW_SOURCES := rtl/threshold_search.sv $(wildcard flow/*)
 flow: $(FLOW_RESULTS)/6_final.odb
 
 # The stock flow keeps stale stages of an earlier run, so each run starts
-# from an empty folder. Two threads keep it beside the benches.
+# from an empty folder. Two threads keep it beside the benches. Its stages
+# must run in order, so it is given -j1 under a parallel make.
 $(FLOW_RESULTS)/6_final.odb: $(FLOW_SOURCES)
 	rm -rf $(FLOW_WORK) && mkdir -p $(FLOW_WORK)
 	/usr/bin/time -f "flow user %U s, system %S s, wall %e s" -o $(FLOW_WORK)/time.log \
-	    $(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/flow/config.mk \
+	    $(MAKE) -j1 -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/flow/config.mk \
 	    WORK_HOME=$(CURDIR)/$(FLOW_WORK) SASWUR_ROOT=$(CURDIR) NUM_CORES=2 \
 	    finish drc > $(FLOW_WORK)/flow.log 2>&1 \
 	    || { tail -n 20 $(FLOW_WORK)/flow.log; exit 1; }
