@@ -155,7 +155,8 @@ def main():
     values["interferer_on"] = 1
     values["interferer_offset_khz"] = INTERFERER_KHZ
     model = Model(binary, os.path.join(folder, "model"), values)
-    for name in ["vd0_ut", "step25_mv", "step40_mv", "fit_miss25_pct", "leg_rise_us", "leg_fall_us", "cutoff_khz", "quality"]:
+    for name in ["vd0_ut", "noise_vd0_ut", "step25_mv", "step40_mv", "fit_miss25_pct", "leg_rise_us", "leg_fall_us",
+                 "cutoff_khz", "quality"]:
         fit.print_figure(name, blocks[name])
 
     # ------------------------------------------------------------------------------

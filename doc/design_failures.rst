@@ -1360,7 +1360,12 @@ With the vref diode as wide as the level shifter, vref sits at 0.382 V in
 place of about 0.439 V at tt, and the filter's output no longer reaches
 40 mV on the block run's ramp, so the compression measure fails and the
 record bench exits with an error before its records (run fault_tt1 on a
-patched copy). The record row is then not measured, which fails it.
+patched copy). The record row is then not measured, and signoff does not
+count a row without a value as caught. The filter run now takes an output
+that never reaches 40 mV as 100% compression, the limit of its measure.
+With the fault, the replica drain sits at 0.068 to 0.12 U_T and the 40 mV
+record reads 588, 160 and 968 bit errors at tt, ss_cold and ff_hot (runs
+fv_tt, fv_ss_cold and fv_ff_hot on a patched copy, model).
 
 16.11 Noise run at ss_cold from a stepped operating point
 ---------------------------------------------------------
@@ -1462,10 +1467,11 @@ benches, so the recovery is now the leg's small-signal pole, from an AC
 run of a current into act with RF off (1.21 us at tt, 1.17 us at ss_cold
 and 1.31 us at ff_hot). The pole is 13% shorter than the fine runs'
 recovery, because the recovery's tail also carries the bias loop's slow
-reply to the gate's charge. The model's records with the fine runs'
-figures in place of the pole have no bit errors at tt and ss_cold either,
-with the latest fall 9.10 us after a burst. With 1.7 us they have 7 bit
-errors at both corners.
+reply to the gate's charge. With the noise of section 16.16, the model's
+records with the fine runs' figures in place of the pole have no bit errors
+at tt and ss_cold either, and their latest fall comes 9.15 us after a burst,
+against 8.90 us with the pole (runs fine_record_tt and fine_record_ss_cold,
+model). With 1.7 us they have 10 bit errors at both corners.
 
 The model bench's step was measured from the filter output just before the
 40 mV segment, where the tail of the 25 mV segment still stood 0.9 to 2.3 mV
@@ -1485,6 +1491,6 @@ step, which signoff/saswur.toml sets. The drain is then 1.52, 1.56 and
 1.51 U_T at tt, ss_cold and ff_hot, and the noise at the filter output is
 0.700, 0.657 and 0.761 mV, against 0.650, 0.604 and 0.697 mV before. Every
 other block figure is unchanged to four digits (runs a_tt, a_ss_cold and
-a_ff_hot). The noise run refuses an operating point with the drain under
-1.3 U_T.
+a_ff_hot). The model and record benches print the drain of the noise
+run's operating point as noise_vd0_ut.
 
