@@ -11,38 +11,38 @@
    * - comparator
      - ff_hot
      - 1
-     - 3.1
-     - 3.1
+     - 2.6
+     - 2.6
    * - comparator
      - ss_cold
      - 1
-     - 3.2
-     - 3.2
+     - 2.6
+     - 2.6
    * - comparator
      - tt
      - 1
-     - 3.1
-     - 3.1
+     - 2.6
+     - 2.6
    * - decode
      - ff_hot_rf_mv_40
      - 1
-     - 24.3
-     - 24.3
+     - 21.8
+     - 21.8
    * - decode
      - ss_cold_rf_mv_40
      - 1
-     - 24.5
-     - 24.5
+     - 22.2
+     - 22.2
    * - decode
      - tt_rf_mv_25
      - 1
-     - 25.5
-     - 25.5
+     - 21.0
+     - 21.0
    * - decode
      - tt_rf_mv_40
      - 1
-     - 24.4
-     - 24.4
+     - 22.1
+     - 22.1
    * - filter
      - ff_hot
      - 1
@@ -51,38 +51,38 @@
    * - filter
      - ss_cold
      - 1
-     - 1.8
-     - 1.8
+     - 1.6
+     - 1.6
    * - filter
      - tt
      - 1
-     - 1.4
-     - 1.4
+     - 1.3
+     - 1.3
    * - offset
      - tt, all samples
      - 30
-     - 5.9
+     - 5.7
      - 0.2
    * - power
      - tt
      - 1
-     - 1.9
-     - 1.9
+     - 1.8
+     - 1.8
    * - quiet
      - ff_hot
      - 1
-     - 7.6
-     - 7.6
+     - 7.1
+     - 7.1
    * - quiet
      - ss_cold
      - 1
-     - 8.1
-     - 8.1
+     - 7.8
+     - 7.8
    * - quiet
      - tt
      - 1
-     - 8.1
-     - 8.1
+     - 7.5
+     - 7.5
    * - stability
      - ff_hot
      - 1
@@ -91,8 +91,8 @@
    * - stability
      - ss_cold
      - 1
-     - 3.8
-     - 3.8
+     - 3.7
+     - 3.7
    * - stability
      - tt
      - 1
@@ -101,25 +101,25 @@
    * - startup
      - ss_cold
      - 1
-     - 9.5
-     - 9.5
+     - 8.8
+     - 8.8
    * - supply
      - ff_hot
      - 1
-     - 0.9
-     - 0.9
+     - 1.0
+     - 1.0
    * - supply
      - ss_cold
      - 1
-     - 1.4
-     - 1.4
+     - 1.3
+     - 1.3
    * - supply
      - tt
      - 1
-     - 1.0
-     - 1.0
+     - 0.9
+     - 0.9
    * - all
      - 
      - 51
-     - 160.2
-     - 25.5
+     - 144.0
+     - 22.2

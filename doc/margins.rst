@@ -56,9 +56,9 @@ the corners and samples of the same run and its distance from the limit.
      - uW
    * - model_step
      - at most 15
-     - -0.8422
+     - -1.581
      - ff_hot
-     - 15.84
+     - 16.58
      - %
    * - bias_loop_margin
      - at least 45
@@ -140,13 +140,13 @@ the corners and samples of the same run and its distance from the limit.
      - 
    * - record_40mv
      - at most 0
-     - 147
-     - ss_cold
-     - -147
+     - 0
+     - ff_hot
+     - 0
      - 
    * - search_cooled_20c
      - at least 0
-     - 2.406
-     - tt
-     - 2.406
+     - 2.397
+     - ss_cold
+     - 2.397
      - mV

@@ -70,9 +70,9 @@
    * - model_step
      - at most 15
      - %
-     - -1.107
-     - -1.175
-     - -0.8422
+     - -1.612
+     - -1.61
+     - -1.581
      - model against extracted core
      - met
    * - bias_loop_margin
@@ -270,11 +270,11 @@
    * - record_40mv
      - at most 0
      - 
-     - 30
-     - 147
+     - 0
+     - 0
      - 0
      - model
-     - missed, open
+     - met
    * - record_mcu_40mv
      - printed
      - 
@@ -286,8 +286,8 @@
    * - search_cooled_20c
      - at least 0
      - mV
-     - 2.406
-     - 2.438
+     - 2.404
+     - 2.397
      - 2.577
      - model
      - met
@@ -302,8 +302,8 @@
    * - record_25mv
      - printed
      - 
-     - 6
-     - 19
+     - 0
+     - 0
      - 0
      - model
      - printed
@@ -326,17 +326,17 @@
    * - search_cooled_70c
      - printed
      - mV
-     - -0.8765
-     - -1.596
+     - -0.8768
+     - -0.9544
      - -1.053
      - model
      - printed
    * - search_single_trial_below
      - printed
      - %
-     - 36
-     - 8
-     - 64
+     - 48
+     - 63
+     - 72
      - model
      - printed
    * - search_single_trial_at

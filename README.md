@@ -96,12 +96,10 @@ threshold_search finds beside the model.
 
 The table below holds every row of signoff/saswur.toml at the corners it
 names, with the source of each figure. It was written by
-benches/results_table.py from one `.ci/run` of commit fe2c60b on a clean
-clone with an empty HOME, on an 8-core machine, which ended SIGNOFF OPEN with
-exit 0. The one row it left open is record_40mv. The model's 40 mV record
-misses at the 9.5 us sample at tt and ss_cold on late releases, and reads
-without error at every corner when sampled as an MCU would
-(record_mcu_40mv). Its cause and the open items are in signoff/pending. The
+benches/results_table.py from one `.ci/run` of commit 90485f7 on a clean
+clone with an empty HOME, on an 8-core machine, which ended SIGNOFF PASS for both configurations with
+exit 0. Every row is met and the four planted faults are caught. The
+project's own open items, which no row judges, are in signoff/pending. The
 datasheet gives the same results with the margins.
 
 | Row | Limit | Unit | tt | ss_cold | ff_hot | Source | Status |
@@ -113,7 +111,7 @@ datasheet gives the same results with the margins.
 | cutoff | at least 49, at most 91 | kHz | 81.56 | 80.46 | 81.11 | extracted core, other blocks schematic | met |
 | offset_trimmed | at least -1.5, at most 1.5 | mV | -0.7678 to 0.821 (30 samples) |  |  | schematic | met |
 | power | at most 0.7 | uW | 0.6973 |  |  | extracted core, other blocks schematic | met |
-| model_step | at most 15 | % | -1.107 | -1.175 | -0.8422 | model against extracted core | met |
+| model_step | at most 15 | % | -1.612 | -1.61 | -1.581 | model against extracted core | met |
 | bias_loop_margin | at least 45 | deg | 83.25 | 82.86 | 83.98 | extracted core, other blocks schematic | met |
 | cm_loop_margin | at least 45 | deg | 63.84 | 65.08 | 63.74 | extracted core, other blocks schematic | met |
 | startup | at most 200 | us |  | 110.6 |  | extracted core, other blocks schematic | met |
@@ -138,15 +136,15 @@ datasheet gives the same results with the margins.
 | filter_q | printed |  | 0.697 | 0.7039 | 0.6912 | extracted core, other blocks schematic | printed |
 | filter_compression | printed | % | 1.651 | 1.478 | 1.507 | extracted core, other blocks schematic | printed |
 | offset_hysteresis | printed | mV | 5.192 to 6.642 (30 samples) |  |  | schematic | printed |
-| record_40mv | at most 0 |  | 30 | 147 | 0 | model | missed, open |
+| record_40mv | at most 0 |  | 0 | 0 | 0 | model | met |
 | record_mcu_40mv | printed |  | 0 | 0 | 0 | model | printed |
-| search_cooled_20c | at least 0 | mV | 2.406 | 2.438 | 2.577 | model | met |
+| search_cooled_20c | at least 0 | mV | 2.404 | 2.397 | 2.577 | model | met |
 | record_false_wakes_40mv | printed |  | 0 | 0 | 0 | model | printed |
-| record_25mv | printed |  | 6 | 19 | 0 | model | printed |
+| record_25mv | printed |  | 0 | 0 | 0 | model | printed |
 | record_false_wakes_25mv | printed |  | 0 | 0 | 0 | model | printed |
 | record_false_wakes_off | printed |  | 0 | 0 | 0 | model | printed |
-| search_cooled_70c | printed | mV | -0.8765 | -1.596 | -1.053 | model | printed |
-| search_single_trial_below | printed | % | 36 | 8 | 64 | model | printed |
+| search_cooled_70c | printed | mV | -0.8768 | -0.9544 | -1.053 | model | printed |
+| search_single_trial_below | printed | % | 48 | 63 | 72 | model | printed |
 | search_single_trial_at | printed | % | 0 | 0 | 0 | model | printed |
 
 The decode timing comes from a carrier grid that reads the detector step low
