@@ -61,7 +61,6 @@ def block_figures(folder, temperature_c):
     blocks["step25_mv"]   = low - rest
     blocks["step40_mv"]   = high - rest
     blocks["leg_rise_us"] = fit.rise_time(time_us, leg_mv, HIGH_START, HIGH_STOP, rest, high)
-    blocks["leg_fall_us"] = blocks["leg_pole_us"]
     blocks["chain_step_mv"] = output_step(time_us, output_mv)
     for name in ["leg_rise_us", "leg_fall_us"]:
         if not 0.05 < blocks[name] < 20:

@@ -68,11 +68,6 @@ def block_figures(folder):
     blocks["step25_mv"] = low - rest
     blocks["step40_mv"] = high - rest
     blocks["leg_rise_us"] = fit.rise_time(time_us, leg_mv, high_start, high_stop, rest, high)
-
-    # The carrier grid leaves a spurious charge on the active gate that
-    # slows the recovery by about half, so the leg recovers at its own
-    # small-signal pole instead.
-    blocks["leg_fall_us"] = blocks["leg_pole_us"]
     for name in ["leg_rise_us", "leg_fall_us"]:
         if not 0.05 < blocks[name] < 20:
             raise ValueError(f"{name} of {blocks[name]} us is no first-order time constant")
