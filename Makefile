@@ -195,7 +195,7 @@ step-time: cells layout
 
 # Each block's shortest bench at the crossings of the ranges, and decode at
 # fast and hot with the capacitors at wcs, written to doc/crossings.rst.
-CROSSINGS := ss_cold,ss_cold_bcs,ff_hot_low,ff_hot_wcs
+CROSSINGS := ss_cold,ss_cold_bcs,ff_hot_low,ff_hot_wcs,ff_cold
 
 crossings: cells layout
 	-signoff sim benches/crossings.toml filter stability comparator supply \

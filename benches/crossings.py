@@ -11,6 +11,7 @@ CORNERS = {
     "ss_cold_bcs": "ss, 1.08 V, 0 C, passives bcs",
     "ff_hot_low":  "ff, 1.08 V, 70 C, passives bcs",
     "ff_hot_wcs":  "ff, 1.32 V, 70 C, passives wcs",
+    "ff_cold":     "ff, 1.32 V, 0 C, passives bcs",
 }
 
 HEADER = [
@@ -70,6 +71,12 @@ def main():
         lines += ["", heading, "=" * len(heading), "",
                   "The table is signoff's own, failures included.", ""]
         lines += list_table(head, rows)
+
+    # figures of each crossing, written by hand beside the generated tables
+    notes = "crossings_notes.rst"
+    if not os.path.isfile(os.path.join(os.path.dirname(target), notes)):
+        sys.exit(f"crossings: no {notes} beside {target}")
+    lines += ["", f".. include:: {notes}"]
     with open(target, "w") as handle:
         handle.write("\n".join(lines) + "\n")
 

@@ -14,6 +14,7 @@
 .param enable_time  = 5u
 .param stair        = 1
 .param code         = 16
+.param dc_levels    = 0
 .param preset_time  = 5u
 .param step_time    = 10u
 .param carrier_on   = 1
@@ -64,21 +65,24 @@ Creference   iref 0   1p
 * Enable and code from the MCU side
 * ------------------------------------------------------------------------------
 
-Venable      enable_source 0 PWL(0 {enable_start * vdd} {enable_time} {enable_start * vdd} {enable_time + 2n} {vdd})
+Venable      enable_source 0 dc {enable_start * vdd} ac {dc_levels} PWL(0 {enable_start * vdd} {enable_time} {enable_start * vdd} {enable_time + 2n} {vdd})
 Renable      enable_source en 1k
 
 * In staircase mode bit k first rises when the count reaches 2^k, so the code counts up one a step.
+* An AC run takes its operating point from time zero, so with dc_levels at 1
+* the code lines start at the code, and they and en follow the rail in AC as
+* lines driven from the same rail would.
 .param bit0 = {code - 2 * floor(code / 2)}
 .param bit1 = {floor(code / 2) - 2 * floor(code / 4)}
 .param bit2 = {floor(code / 4) - 2 * floor(code / 8)}
 .param bit3 = {floor(code / 8) - 2 * floor(code / 16)}
 .param bit4 = {floor(code / 16) - 2 * floor(code / 32)}
 
-Vcode0       code0_source 0 PULSE(0 {vdd * (stair + (1 - stair) * bit0)} {preset_time + stair * 1 * step_time}  5n 5n {stair > 0.5 ? 1 * step_time - 5n : 1}  {stair > 0.5 ? 2 * step_time : 2})
-Vcode1       code1_source 0 PULSE(0 {vdd * (stair + (1 - stair) * bit1)} {preset_time + stair * 2 * step_time}  5n 5n {stair > 0.5 ? 2 * step_time - 5n : 1}  {stair > 0.5 ? 4 * step_time : 2})
-Vcode2       code2_source 0 PULSE(0 {vdd * (stair + (1 - stair) * bit2)} {preset_time + stair * 4 * step_time}  5n 5n {stair > 0.5 ? 4 * step_time - 5n : 1}  {stair > 0.5 ? 8 * step_time : 2})
-Vcode3       code3_source 0 PULSE(0 {vdd * (stair + (1 - stair) * bit3)} {preset_time + stair * 8 * step_time}  5n 5n {stair > 0.5 ? 8 * step_time - 5n : 1}  {stair > 0.5 ? 16 * step_time : 2})
-Vcode4       code4_source 0 PULSE(0 {vdd * (stair + (1 - stair) * bit4)} {preset_time + stair * 16 * step_time} 5n 5n {stair > 0.5 ? 16 * step_time - 5n : 1} {stair > 0.5 ? 32 * step_time : 2})
+Vcode0       code0_source 0 dc {vdd * dc_levels * bit0} ac {dc_levels * bit0} PULSE({vdd * dc_levels * bit0} {vdd * (stair + (1 - stair) * bit0)} {preset_time + stair * 1 * step_time}  5n 5n {stair > 0.5 ? 1 * step_time - 5n : 1}  {stair > 0.5 ? 2 * step_time : 2})
+Vcode1       code1_source 0 dc {vdd * dc_levels * bit1} ac {dc_levels * bit1} PULSE({vdd * dc_levels * bit1} {vdd * (stair + (1 - stair) * bit1)} {preset_time + stair * 2 * step_time}  5n 5n {stair > 0.5 ? 2 * step_time - 5n : 1}  {stair > 0.5 ? 4 * step_time : 2})
+Vcode2       code2_source 0 dc {vdd * dc_levels * bit2} ac {dc_levels * bit2} PULSE({vdd * dc_levels * bit2} {vdd * (stair + (1 - stair) * bit2)} {preset_time + stair * 4 * step_time}  5n 5n {stair > 0.5 ? 4 * step_time - 5n : 1}  {stair > 0.5 ? 8 * step_time : 2})
+Vcode3       code3_source 0 dc {vdd * dc_levels * bit3} ac {dc_levels * bit3} PULSE({vdd * dc_levels * bit3} {vdd * (stair + (1 - stair) * bit3)} {preset_time + stair * 8 * step_time}  5n 5n {stair > 0.5 ? 8 * step_time - 5n : 1}  {stair > 0.5 ? 16 * step_time : 2})
+Vcode4       code4_source 0 dc {vdd * dc_levels * bit4} ac {dc_levels * bit4} PULSE({vdd * dc_levels * bit4} {vdd * (stair + (1 - stair) * bit4)} {preset_time + stair * 16 * step_time} 5n 5n {stair > 0.5 ? 16 * step_time - 5n : 1} {stair > 0.5 ? 32 * step_time : 2})
 Rcode0       code0_source code0 1k
 Rcode1       code1_source code1 1k
 Rcode2       code2_source code2 1k

@@ -11,9 +11,10 @@
 
 .control
 
-* The operating point after the staircase's reset failed on the
-* schematic at ss_cold without gmin and source stepping, so both are on.
-optran 0 1 1 100n 1m 0
+* Code lines, en and the rail at their DC levels from time zero
+alterparam dc_levels = 1
+alterparam ripple    = 0
+reset
 
 ac dec 20 1k 10meg
 let difference = v(xdut.outp) - v(xdut.outn)

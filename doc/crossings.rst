@@ -9,7 +9,7 @@ saswur crossing runs
 1 Corners
 =========
 
-The runs were made by `make crossings` on 2026-12-23.
+The runs were made by `make crossings` on 2026-12-24.
 Every figure is from signoff sim on the drawn core's extraction with the
 other blocks as schematic. The corners are the following.
 
@@ -17,6 +17,7 @@ other blocks as schematic. The corners are the following.
 - ss_cold_bcs: ss, 1.08 V, 0 C, passives bcs
 - ff_hot_low: ff, 1.08 V, 70 C, passives bcs
 - ff_hot_wcs: ff, 1.32 V, 70 C, passives wcs
+- ff_cold: ff, 1.32 V, 0 C, passives bcs
 
 2 Runs in build/crossings/blocks
 ================================
@@ -36,44 +37,44 @@ The table is signoff's own, failures included.
      - Status
    * - VDD to filter differential output at 100 kHz, extracted core
      - at most -36
-     - -55.945
+     -  
      - dB
-     - ss_cold_bcs
-     - -64.563
-     - -55.945
-     - met on the schematic
+     -  
+     -  
+     -  
+     - not measured
    * - filter -3 dB frequency, 70 kHz within 30%, extracted core
      - at least 49, at most 91
-     - 92.295
+     - 97.951
      - kHz
-     - ss_cold_bcs
-     - 70.344
-     - 92.295
+     - ff_cold
+     - 70.574
+     - 97.951
      - missed on the schematic
    * - phase margin of the rectifier bias loop
      - at least 45
-     - 83.324
+     - 82.238
      - deg
      - ss_cold_bcs
-     - 83.324
-     - 84.183
+     - 82.238
+     - 83.846
      - met on the schematic
    * - worst phase margin of the filter common-mode loops
      - at least 45
-     - 62.328
+     - 61.044
      - deg
-     - ss_cold_bcs
-     - 62.328
-     - 67.617
+     - ff_cold
+     - 61.044
+     - 66.928
      - met on the schematic
    * - VDD to filter differential output at 100 kHz
      - at most -46
-     - -55.945
+     -  
      - dB
-     - ss_cold_bcs
-     - -64.563
-     - -55.945
-     - met on the schematic (stretch)
+     -  
+     -  
+     -  
+     - not measured (stretch)
    * - wake edges for each slow crossing, ripple at 8 phases
      - at least 1, at most 1
      - 1
@@ -84,19 +85,19 @@ The table is signoff's own, failures included.
      - met on the schematic
    * - biquad quality factor, printed
      - no limit
-     - 0.70386
+     - 0.70282
      -  
      - ss_cold
-     - 0.69077
-     - 0.70386
+     - 0.68907
+     - 0.70282
      - measured on the schematic (stretch)
    * - shortfall of the 40 mV differential output from small-signal gain, printed
      - no limit
-     - 1.4806
+     - 1.4803
      - %
      - ss_cold
-     - 1.4433
-     - 1.565
+     - 1.4352
+     - 1.5145
      - measured on the schematic (stretch)
 
 3 Runs in build/crossings/decode
@@ -165,25 +166,27 @@ The table is signoff's own, failures included.
      - met on the schematic
    * - filter output at the fall of wake, above its RF-off level
      - at least 0
-     - 3.4776
+     - 3.5565
      - mV
      - ff_hot_wcs rf_mv=40.0
-     - 3.4776
-     - 3.4776
+     - 3.5565
+     - 3.5565
      - met on the schematic
    * - bit edge to the rise of wake, printed
      - no limit
-     - 3.451
+     - 3.5262
      - us
      - ff_hot_wcs rf_mv=40.0
-     - 3.451
-     - 3.451
+     - 3.5262
+     - 3.5262
      - measured on the schematic (stretch)
    * - end of the carrier to the fall of wake, printed
      - no limit
-     - 7.8575
+     - 7.957
      - us
      - ff_hot_wcs rf_mv=40.0
-     - 7.8575
-     - 7.8575
+     - 7.957
+     - 7.957
      - measured on the schematic (stretch)
+
+.. include:: crossings_notes.rst

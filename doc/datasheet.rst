@@ -24,8 +24,9 @@ against a reference diode, so the detector's gain tracks process and
 temperature. A fully differential gm-C biquad removes the carrier residue and
 the ripple. A hysteretic comparator with a cross-coupled load and a Schmitt
 trigger output slices the filter output against a threshold, which a 5-bit
-current DAC sets at the filter output in steps of about 1.5 mV. A small
-logic block, threshold_search, finds that threshold with RF off.
+current DAC sets at the filter output in steps of about 1.5 mV at tt. The
+steps shrink when cold and grow when hot. A small logic block,
+threshold_search, finds that threshold with RF off.
 
 The signal path is shown below.
 

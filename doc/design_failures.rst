@@ -409,9 +409,9 @@ rows, xp and xn carry about 150 fF of wiring instead of 190 fF.
 
 After the staircase's reset, the transient operating point stopped with
 'timestep too small' at iref on the schematic at ss_cold, so the AC run
-never ran (run base_ss_sch). The supply bench now turns gmin and source
+never ran (run base_ss_sch). The supply bench then turned gmin and source
 stepping on before its AC run. On the extracted core at ss_cold the figure
-moved by 0.03 dB (runs A_ss and op_ss).
+moved by 0.03 dB (runs A_ss and op_ss). Section 7.5 takes that back.
 
 7.4 Figures
 -----------
@@ -446,6 +446,71 @@ between act and rep at 100 kHz is -41.4 dB (run base_tt_sch), 3 dB above
 the output's figure, so the front end leads. There the OTA input loads rep,
 and the dummy stands in for it on act. The stretch limit of -46 dB is not
 reached at any corner after both changes.
+
+7.5 Supply gain judged at code 0
+--------------------------------
+
+The AC run takes its operating point from the transient at time zero, where
+every code source of the receiver bench still stood at 0 V, so each figure
+of 7.4 and of the sign-off until then was the gain at code 0. There the
+DAC's own supply term cancels most of the front end's. The ripple source's
+first value also put the rail 30 mV under the corner's supply. The bench
+now holds the code lines and en at their levels from time zero, with the
+rail at its DC value, and the lines follow the rail in AC as lines driven
+from it would. On the design as it stood it read -35.58 and -35.29 dB at tt
+and ff_hot, at the searched code 20 (signoff sim supply, extracted core).
+
+Two terms add at the filter output. The DAC sinks (code - 16) units more
+from outp than from outn, and its tail mirror's diode, 80 um fingers with
+the tail and 32 unit gates on its node, answered pbias at 100 kHz with 11
+mV/V and a lag of 1.0 rad at tt (scratch probe run of the old DAC). The filter's tails
+follow pbias at once, so the output term of that current moved with the
+rail in proportion to the code's distance from 16. A DAC that copies its
+reference PMOS with ideal controlled sources gave -36.8 dB at code 0 and
+-37.4 dB at code 31 at tt on the same core (runs id0 and id31), so the term
+is the mirror's lag alone. The second term is the front end's. At code 16,
+where the DAC's term is small, the drawn core gave -37.1 dB at tt (run
+base).
+
+Three attempts were made on the DAC. Tail diode and tail 10 um long
+flattened the code's effect at tt but not at ff_hot, -41.8 dB at code 0
+against -33.4 dB at code 31 (run nd6), because the diode's gate sat at 28 mV
+there, under one U_T of drain, and a diode in its linear region gives the
+tail less of the reference's change. Three variants that sourced the
+current from PMOS devices on pbias were dropped in scratch runs, for want
+of headroom or for coupling into vref. The DAC now has a tail diode and
+tail of two 0.15 by 16 um fingers at 9 nA, small enough for a fast gate and
+narrow enough for 91 mV of drain at ff_hot. The unit gates sit on a 1 nA
+level diode of their own, one 0.15 by 80 um finger, which keeps the shared
+source at 124, 149 and 114 mV at tt, ff_hot and ss_cold (scratch probe
+runs of the new DAC).
+The reference PMOS gives 9 nA and the level PMOS 1 nA, so the DAC draws
+what it drew before. At ff_hot the gain now runs from -36.1 dB at code 0 to
+-36.7 dB at code 31 on the old drawing (run a2).
+
+In the drawn core rep ran three pitches from the active stack node in both
+load channels, and act five, and that node follows the rail. rep carried
+4.38 fF to it against 0.31 fF on act, the rep spine ran three pitches from
+outn where act's neighbour was rfin, and act carried 1.99 fF to the replica
+shifter against 0.55 fF the other way. The empty slots outside the act and
+rep tracks now hold vss shields, and the vss spine follows the rep spine.
+At code 16 with the old DAC this took the gain from -37.1 to -39.3 dB at tt
+(run olds). The shields add about 45 fF to vss on each of act and rep.
+
+The dummy OTA input on act had been sized to 1.5 um on the code-0 figure.
+On the schematic with the new DAC at code 16 at tt, the gain is -41.9 dB at
+1.5 um, -50.9 dB at 2 um and -42.0 dB at 2.5 um (runs a2sch, sd2 and sd2.5),
+so the dummy is now 2 um wide.
+
+With gmin and source stepping the AC run's operating point failed at code
+16 and 23 at ss_cold and at code 17 at ss_cold_bcs, while the transient
+operating point of the sign-off's set-up, 100 ns first step and 1 ms, ran
+at every code and agreed within 0.01 dB where both ran (runs x with each
+setting). The bench takes the sign-off's own operating point again.
+
+The figures after these changes are in README.md for the corners and in
+doc/crossings.rst for the crossings. The stretch limit of -46 dB is reached
+at some of them only.
 
 8 Offset, trim range and release
 ================================

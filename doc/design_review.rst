@@ -311,6 +311,20 @@ README.md.
      - CPU time of each run printed by the bench itself.
      - doc/run_times.rst
      - Recorded from a whole sign-off run.
+   * - Searched code
+     - The supply bench judged code 0, where the searched code missed.
+     - binding
+     - Codes held from time zero, fast DAC tail, shielded act and rep,
+       2 um dummy.
+     - supply, corners and crossings
+     - Met, ss_cold_bcs open (crossing-op).
+   * - DAC span
+     - DAC step and trim coverage stated without their corner.
+     - record
+     - Given at tt, shrinking cold and growing hot. Cutoff's ff_cold miss
+       stated.
+     - README.md, datasheet, doc/crossings.rst
+     - Fixed.
 
 5 Recorded runs outside CI
 ==========================
@@ -318,7 +332,8 @@ README.md.
 The runs of this section were made before the vref branch and the kick's
 sense branch of the bias changed (section 6 and doc/design_failures.rst
 section 14). The start-up after a drop of en was made again after them, and
-its figures are in section 6.
+its figures are in section 6. The crossing runs were made again after the
+supply change of doc/design_failures.rst section 7.5.
 
 The runs below were made once with `signoff sim` on the revision, with the
 core extracted and the other blocks as schematic. Their make targets are
@@ -333,10 +348,11 @@ named in brackets.
      - Every run went through. 0 errors, fall_us 7.22, 8.02 and 5.91 us,
        release_mv 2.08, 1.86 and 3.49 mV.
    * - decode at ff_hot_wcs (crossings)
-     - 0 errors, fall_us 7.86 us, release_mv 3.48 mV.
+     - 0 errors (doc/crossings.rst).
    * - block benches at the crossings (crossings)
-     - All met except the cutoff at ss_cold_bcs, 92.3 kHz against 91 kHz
-       (doc/crossings.rst, crossing-cutoff in signoff/pending).
+     - All met except the cutoff at ss_cold_bcs and ff_cold, and the supply
+       run at ss_cold_bcs, which gave no figure (doc/crossings.rst,
+       crossing-cutoff and crossing-op in signoff/pending).
    * - start-up at ss_cold after en is low for 5 us (startup-sleep)
      - quiet 21.5 us after en rises again.
    * - 0110 at 40 mV 200 us after enable at ss_cold (startup-burst)
@@ -403,4 +419,3 @@ and where they stand are listed below.
      - The notes give the settings in use and the runs made under them.
      - the whole sign-off run at every corner
      - Fixed in doc/design_failures.rst sections 14.3 and 14.4.
-

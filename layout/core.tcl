@@ -199,8 +199,14 @@ proc partner {net} {
 # channels and rep in others, and act carried 5.7 fF more to vdd.
 set slots [dict create]
 
+# The detector outputs get vss shields in the empty slots outside their pair.
+# Without them rep lay three pitches from the active stack node and act five,
+# and the stack nodes follow the rail, which coupled it unequally into the
+# filter inputs.
+set shields [dict create]
+
 proc track_y {channel net} {
-    global tracks channel_base track_pitch slots
+    global tracks channel_base track_pitch slots shields
     if {![dict exists $tracks $channel $net]} {
         if {![dict exists $slots $channel]} {
             dict set slots $channel 0
@@ -213,6 +219,11 @@ proc track_y {channel net} {
             dict set tracks $channel $lower [list [expr {$base + ($next + 1.5) * $track_pitch}] 1e9 -1e9]
             dict set tracks $channel $upper [list [expr {$base + ($next + 3.5) * $track_pitch}] 1e9 -1e9]
             dict set slots $channel [expr {$next + 5}]
+            if {$lower eq "act"} {
+                dict set shields $channel [list \
+                    [expr {$base + ($next + 0.5) * $track_pitch}] \
+                    [expr {$base + ($next + 4.5) * $track_pitch}]]
+            }
         } else {
             dict set tracks $channel $net [list [expr {$base + ($next + 0.5) * $track_pitch}] 1e9 -1e9]
             dict set slots $channel [expr {$next + 1}]
@@ -495,7 +506,7 @@ proc mos_row {channel type x y units} {
 # Every track runs right to its net's spine, and every net with a spine gets
 # one via3 a channel. Ports are labelled on their spine.
 proc finish {spine_left} {
-    global tracks spine_pitch spine_width track_width ports top
+    global tracks spine_pitch spine_width track_width ports top shields
 
     # halves of a differential net span the same length in every channel
     dict for {channel entries} $tracks {
@@ -543,6 +554,8 @@ proc finish {spine_left} {
         if {$pair in $pairs && $pair ni $ordered} { lappend ordered $pair }
     }
 
+    # vss follows act and rep, so each detector spine has one quiet neighbour
+    # three pitches off, rfin on the one side and vss on the other.
     set spine_x [dict create]
     dict set spine_x rfin $spine_left
     set index 3
@@ -550,6 +563,10 @@ proc finish {spine_left} {
         dict set spine_x [lindex $pair 0] [expr {$spine_left + $index * $spine_pitch}]
         dict set spine_x [lindex $pair 1] [expr {$spine_left + ($index + 2) * $spine_pitch}]
         incr index 5
+        if {$pair eq {act rep}} {
+            dict set spine_x vss [expr {$spine_left + $index * $spine_pitch}]
+            incr index 3
+        }
     }
     foreach net [concat vss $singles] {
         if {$net eq "rfin" || [dict exists $spine_x $net]} continue
@@ -589,6 +606,18 @@ proc finish {spine_left} {
             dict set high $net [expr {max([dict get $high $net], $y)}]
         }
     }
+    # detector shields, from the pair's left end to the vss spine
+    set vss_x [dict get $spine_x vss]
+    dict for {channel levels} $shields {
+        lassign [dict get $tracks $channel act] - xmin
+        foreach y $levels {
+            paint_box metal3 [expr {$xmin - 0.15}] [expr {$y - $half}] [expr {$vss_x + 0.15}] [expr {$y + $half}]
+            via_at via3 $vss_x $y 0.4
+            dict set low  vss [expr {min([dict get $low vss], $y)}]
+            dict set high vss [expr {max([dict get $high vss], $y)}]
+        }
+    }
+
     foreach net [dict keys $low] {
         set other [partner $net]
         if {$other ne "" && [dict exists $low $other]} {

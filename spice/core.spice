@@ -29,10 +29,10 @@ XCr          gate_replica vss               cap_cmim  w=25.6e-6  l=25.6e-6  m=1
 
 * Off, with source and drain at vss, so act sees gate to n-well capacitance
 * as rep sees it at the OTA input. It is narrower than the OTA input because
-* that device conducts, which changes its coupling from the well. At 1.5 um
-* the two couplings cancel best in the supply bench's per-block run, and the
-* gain from vdd moves by 4 dB for 0.5 um either way.
-XMdummy      vss act vss vdd  sg13_lv_pmos  w=1.5u  l=4u  ng=1  m=1
+* that device conducts, which changes its coupling from the well. At 2 um
+* the two couplings cancel best on the whole receiver at the searched code,
+* and the gain from vdd moves by about 8 dB for 0.5 um either way.
+XMdummy      vss act vss vdd  sg13_lv_pmos  w=2u    l=4u  ng=1  m=1
 
 * ------------------------------------------------------------------------------
 * Filter

@@ -46,7 +46,7 @@ listed below.
 | en | input | enable, 1.2 V logic. Low is sleep with every bias current off and wake held low |
 | iref | input | 10 nA reference current, sourced into the pin |
 | rfin | input | RF input, DC-blocked on chip. The board returns its shunt inductor to ground |
-| code[4:0] | input | threshold DAC code, 1.5 mV a code at the filter output, 16 is balanced |
+| code[4:0] | input | threshold DAC code, 1.5 mV a code at the filter output at tt, 16 is balanced |
 | wake | output | comparator output, CMOS, for an MCU input |
 
 The threshold search logic threshold_search (rtl/threshold_search.sv) drives
@@ -67,11 +67,12 @@ temperature keeps at least one code of its two-code margin over about 20 C of
 change, because the DAC step follows U_T and the comparator offset does not. The code search must
 be repeated after a larger change.
 
-The DAC spans -24 to +22.5 mV at the filter output. With 5 mV of hysteresis
-it covers RF-off offsets from -21.5 to +17 mV with the full two-code margin,
-because code 0 must still raise wake and the lowest quiet code must be 29 or
-less to leave room for the margin. Up to about +20 mV the search still ends
-at code 31, with less margin.
+At tt the DAC spans -24 to +22.5 mV at the filter output. With 5 mV of
+hysteresis it covers RF-off offsets from -21.5 to +17 mV at tt with the full
+two-code margin, because code 0 must still raise wake and the lowest quiet
+code must be 29 or less to leave room for the margin. Up to about +20 mV the
+search still ends at code 31, with less margin. The step, and with it the
+span and the covered offsets, shrinks when cold and grows when hot.
 
 ## 3 Results
 
