@@ -493,9 +493,15 @@ load channels, and act five, and that node follows the rail. rep carried
 4.38 fF to it against 0.31 fF on act, the rep spine ran three pitches from
 outn where act's neighbour was rfin, and act carried 1.99 fF to the replica
 shifter against 0.55 fF the other way. The empty slots outside the act and
-rep tracks now hold vss shields, and the vss spine follows the rep spine.
+rep tracks first held vss shields, and the vss spine follows the rep spine.
 At code 16 with the old DAC this took the gain from -37.1 to -39.3 dB at tt
-(run olds). The shields add about 45 fF to vss on each of act and rep.
+(run olds). Those shields added about 45 fF to vss on each of act and rep,
+which slowed the leg's small-signal pole from 1.21 to 1.36 us at tt, and
+the model's 40 mV record at tt then read 2 bit errors in the CI run of
+commit b1b8d0e. With two empty slots between each shield and its track the
+outputs carry about 12 fF more than without shields, the pole is 1.25 us
+and that record reads no error (scratch leg pole runs, record bench at tt
+by signoff sim, model).
 
 The dummy OTA input on act had been sized to 1.5 um on the code-0 figure.
 On the schematic with the new DAC at code 16 at tt, the gain is -41.9 dB at

@@ -199,14 +199,16 @@ proc partner {net} {
 # channels and rep in others, and act carried 5.7 fF more to vdd.
 set slots [dict create]
 
-# The detector outputs get vss shields in the empty slots outside their pair.
+# The detector outputs get vss shields three pitches outside their pair.
 # Without them rep lay three pitches from the active stack node and act five,
 # and the stack nodes follow the rail, which coupled it unequally into the
-# filter inputs.
-set shields [dict create]
+# filter inputs. Shields one pitch off added 45 fF to each output and
+# slowed the leg's recovery by 12%, so two empty slots stand between.
+set shields    [dict create]
+set shield_gap 2
 
 proc track_y {channel net} {
-    global tracks channel_base track_pitch slots shields
+    global tracks channel_base track_pitch slots shields shield_gap
     if {![dict exists $tracks $channel $net]} {
         if {![dict exists $slots $channel]} {
             dict set slots $channel 0
@@ -216,13 +218,14 @@ proc track_y {channel net} {
         set other [partner $net]
         if {$other ne "" && ![dict exists $tracks $channel $other]} {
             lassign [lsort [list $net $other]] lower upper
-            dict set tracks $channel $lower [list [expr {$base + ($next + 1.5) * $track_pitch}] 1e9 -1e9]
-            dict set tracks $channel $upper [list [expr {$base + ($next + 3.5) * $track_pitch}] 1e9 -1e9]
-            dict set slots $channel [expr {$next + 5}]
+            set shift [expr {$lower eq "act" ? $shield_gap : 0}]
+            dict set tracks $channel $lower [list [expr {$base + ($next + $shift + 1.5) * $track_pitch}] 1e9 -1e9]
+            dict set tracks $channel $upper [list [expr {$base + ($next + $shift + 3.5) * $track_pitch}] 1e9 -1e9]
+            dict set slots $channel [expr {$next + 2 * $shift + 5}]
             if {$lower eq "act"} {
                 dict set shields $channel [list \
                     [expr {$base + ($next + 0.5) * $track_pitch}] \
-                    [expr {$base + ($next + 4.5) * $track_pitch}]]
+                    [expr {$base + ($next + 2 * $shift + 4.5) * $track_pitch}]]
             }
         } else {
             dict set tracks $channel $net [list [expr {$base + ($next + 0.5) * $track_pitch}] 1e9 -1e9]
