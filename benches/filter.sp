@@ -48,10 +48,11 @@ Itest        outp       0         dc 0 ac 0
 .option method=gear reltol=1e-4
 
 .control
-* Gmin and source stepping come back ahead of the sign-off set-up's long
-* transient operating point, which stops with a time step too small at the
-* bias's reference node at ss_cold with the extracted core.
-optran 0 1 1 100n 1m 0
+* Newton, gmin and source stepping come back ahead of the sign-off set-up's
+* long transient operating point, which stops with a time step too small at
+* the bias's reference node at ss_cold with the extracted core. Without the
+* plain Newton start the whole chain failed at tt on the shielded drawing.
+optran 1 1 1 100n 1m 0
 
 * ------------------------------------------------------------------------------
 * Operating point

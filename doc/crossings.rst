@@ -45,19 +45,19 @@ The table is signoff's own, failures included.
      - not measured
    * - filter -3 dB frequency, 70 kHz within 30%, extracted core
      - at least 49, at most 91
-     - 97.951
+     - 98.027
      - kHz
      - ff_cold
-     - 70.574
-     - 97.951
+     - 70.461
+     - 98.027
      - missed on the schematic
    * - phase margin of the rectifier bias loop
      - at least 45
-     - 82.238
+     - 82.673
      - deg
      - ss_cold_bcs
-     - 82.238
-     - 83.846
+     - 82.673
+     - 84.211
      - met on the schematic
    * - worst phase margin of the filter common-mode loops
      - at least 45
@@ -65,7 +65,7 @@ The table is signoff's own, failures included.
      - deg
      - ff_cold
      - 61.044
-     - 66.928
+     - 66.927
      - met on the schematic
    * - VDD to filter differential output at 100 kHz
      - at most -46
@@ -85,19 +85,19 @@ The table is signoff's own, failures included.
      - met on the schematic
    * - biquad quality factor, printed
      - no limit
-     - 0.70282
+     - 0.70292
      -  
      - ss_cold
-     - 0.68907
-     - 0.70282
+     - 0.68916
+     - 0.70292
      - measured on the schematic (stretch)
    * - shortfall of the 40 mV differential output from small-signal gain, printed
      - no limit
-     - 1.4803
+     - 1.492
      - %
      - ss_cold
-     - 1.4352
-     - 1.5145
+     - 1.4318
+     - 1.5156
      - measured on the schematic (stretch)
 
 3 Runs in build/crossings/decode
@@ -166,27 +166,27 @@ The table is signoff's own, failures included.
      - met on the schematic
    * - filter output at the fall of wake, above its RF-off level
      - at least 0
-     - 3.5565
+     - 3.2752
      - mV
      - ff_hot_wcs rf_mv=40.0
-     - 3.5565
-     - 3.5565
+     - 3.2752
+     - 3.2752
      - met on the schematic
    * - bit edge to the rise of wake, printed
      - no limit
-     - 3.5262
+     - 3.4684
      - us
      - ff_hot_wcs rf_mv=40.0
-     - 3.5262
-     - 3.5262
+     - 3.4684
+     - 3.4684
      - measured on the schematic (stretch)
    * - end of the carrier to the fall of wake, printed
      - no limit
-     - 7.957
+     - 7.9047
      - us
      - ff_hot_wcs rf_mv=40.0
-     - 7.957
-     - 7.957
+     - 7.9047
+     - 7.9047
      - measured on the schematic (stretch)
 
 .. include:: crossings_notes.rst

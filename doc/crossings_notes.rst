@@ -18,29 +18,29 @@ searched at that crossing.
      - Supply gain at 100 kHz, dB
      - Code
    * - ss_cold
-     - 80.29
-     - -46.18
+     - 80.16
+     - -46.59
      - 20
    * - ss_cold_bcs
-     - 92.23
+     - 92.06
      - no figure
-     -
+     - 20
    * - ff_hot_low
-     - 77.33
-     - -45.70
+     - 77.19
+     - -46.22
      - 20
    * - ff_hot_wcs
-     - 70.57
-     - -46.62
+     - 70.46
+     - -46.94
      - 20
    * - ff_cold
-     - 97.95
-     - -44.60
+     - 98.03
+     - -44.92
      - 21
 
 The extracted cutoff misses the 91 kHz limit at ss_cold_bcs and, by more,
 at ff_cold, fast and cold transistors at 1.32 V with the passives at bcs.
 Both stay open as crossing-cutoff in signoff/pending. At ss_cold_bcs the
-staircase's transient operating point returned NaN at iref at its first
-point, as in doc/design_failures.rst section 11.1, so the supply bench gave
-no figure there. That stays open as crossing-op.
+transient operating point of the supply bench's AC run stopped with a time
+step too small, as in doc/design_failures.rst section 11.1, so the bench
+gave no figure there. That stays open as crossing-op.

@@ -509,10 +509,20 @@ On the schematic with the new DAC at code 16 at tt, the gain is -41.9 dB at
 so the dummy is now 2 um wide.
 
 With gmin and source stepping the AC run's operating point failed at code
-16 and 23 at ss_cold and at code 17 at ss_cold_bcs, while the transient
-operating point of the sign-off's set-up, 100 ns first step and 1 ms, ran
-at every code and agreed within 0.01 dB where both ran (runs x with each
-setting). The bench takes the sign-off's own operating point again.
+16 and 23 at ss_cold and at code 17 at ss_cold_bcs in one sweep of codes 16
+to 24, while the transient operating point of the sign-off's set-up, 100 ns
+first step and 1 ms, ran at every code of that sweep and agreed within 0.01
+dB where both ran (runs x with each setting). The bench takes the
+sign-off's own operating point again. That one too stops at some codes with
+a time step too small, and which codes moves with small changes anywhere in
+the receiver (crossing-op in signoff/pending).
+
+With the shields three pitches off, the filter bench's operating point at
+tt failed in the CI run of commit 77aa4a3, gmin and source stepping and
+then the transient, with a time step too small at pbias. With a plain
+Newton start ahead of them it ran at tt, ss_cold and ff_hot with the same
+figures, cutoff 81.25 kHz at tt (signoff sim filter and scratch runs of the
+CI run's decks).
 
 The figures after these changes are in README.md for the corners and in
 doc/crossings.rst for the crossings. The stretch limit of -46 dB is reached
