@@ -241,8 +241,8 @@ README.md.
      - margin
      - Larger comparator loads and input pair.
      - offset bench, trim codes of 30 samples
-     - Open. Codes 3 to 26 and 8.6 mV rms against codes 4 to 27 and about
-       5 mV. The filter's gm cells set 6.1 mV rms of it. offset-range in
+     - Open. Codes 6 to 29 and 7.35 mV rms against codes 4 to 27 and
+       about 5 mV. The filter's gm cells set 6.1 mV rms of it. offset-range in
        signoff/pending, three attempts on the comparator.
    * - Start-up
      - quiet_us was 190.6 us at ss_cold.

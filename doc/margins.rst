@@ -32,39 +32,39 @@ the corners and samples of the same run and its distance from the limit.
      - 
    * - supply_gain
      - at most -36
-     - -51.92
+     - -45.33
      - tt
-     - 15.92
+     - 9.327
      - dB
    * - cutoff
      - at least 49, at most 91
-     - 81.56
-     - tt
-     - 9.445
+     - not measured
+     - 
+     - 
      - kHz
    * - offset_trimmed
      - at least -1.5, at most 1.5
-     - 0.821
+     - -0.7365
      - tt
-     - 0.679
+     - 0.7635
      - mV
    * - power
      - at most 0.7
-     - 0.6973
+     - 0.6942
      - tt
-     - 0.0027
+     - 0.0058
      - uW
    * - model_step
      - at most 15
-     - -1.581
+     - -1.531
      - ff_hot
-     - 16.58
+     - 16.53
      - %
    * - bias_loop_margin
      - at least 45
-     - 82.86
+     - 82.83
      - ss_cold
-     - 37.86
+     - 37.83
      - deg
    * - cm_loop_margin
      - at least 45
@@ -74,9 +74,9 @@ the corners and samples of the same run and its distance from the limit.
      - deg
    * - startup
      - at most 200
-     - 110.6
+     - 109.8
      - ss_cold
-     - 89.42
+     - 90.23
      - us
    * - logic_bench
      - at most 0
@@ -128,9 +128,9 @@ the corners and samples of the same run and its distance from the limit.
      - 
    * - release_margin
      - at least 0
-     - 2.089
+     - 1.883
      - ss_cold
-     - 2.089
+     - 1.883
      - mV
    * - comparator_edges
      - at least 1, at most 1
@@ -146,7 +146,7 @@ the corners and samples of the same run and its distance from the limit.
      - 
    * - search_cooled_20c
      - at least 0
-     - 2.397
+     - 2.37
      - ss_cold
-     - 2.397
+     - 2.37
      - mV

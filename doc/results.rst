@@ -38,23 +38,23 @@
    * - supply_gain
      - at most -36
      - dB
-     - -51.92
-     - -55.22
-     - -55.39
+     - -45.33
+     - -46.59
+     - -45.84
      - extracted core, other blocks schematic
      - met
    * - cutoff
      - at least 49, at most 91
      - kHz
-     - 81.56
-     - 80.46
-     - 81.11
+     - 
+     - 
+     - 
      - extracted core, other blocks schematic
-     - met
+     - error
    * - offset_trimmed
      - at least -1.5, at most 1.5
      - mV
-     - -0.7678 to 0.821 (30 samples)
+     - -0.7365 to 0.6457 (30 samples)
      - 
      - 
      - schematic
@@ -62,7 +62,7 @@
    * - power
      - at most 0.7
      - uW
-     - 0.6973
+     - 0.6942
      - 
      - 
      - extracted core, other blocks schematic
@@ -70,24 +70,24 @@
    * - model_step
      - at most 15
      - %
-     - -1.612
-     - -1.61
-     - -1.581
+     - -2.039
+     - -1.714
+     - -1.531
      - model against extracted core
      - met
    * - bias_loop_margin
      - at least 45
      - deg
-     - 83.25
-     - 82.86
-     - 83.98
+     - 83.19
+     - 82.83
+     - 83.92
      - extracted core, other blocks schematic
      - met
    * - cm_loop_margin
      - at least 45
      - deg
-     - 63.84
-     - 65.08
+     - 63.83
+     - 65.1
      - 63.74
      - extracted core, other blocks schematic
      - met
@@ -95,7 +95,7 @@
      - at most 200
      - us
      - 
-     - 110.6
+     - 109.8
      - 
      - extracted core, other blocks schematic
      - met
@@ -150,15 +150,15 @@
    * - supply_gain_stretch
      - at most -46
      - dB
-     - -51.92
-     - -55.22
-     - -55.39
+     - -45.33
+     - -46.59
+     - -45.84
      - extracted core, other blocks schematic
      - printed
    * - offset_untrimmed
      - printed
      - mV
-     - -18.08 to 15.94 (30 samples)
+     - -19.77 to 15.14 (30 samples)
      - 
      - 
      - schematic
@@ -190,32 +190,32 @@
    * - release_margin
      - at least 0
      - mV
-     - 2.229
-     - 2.089
-     - 3.664
+     - 1.919
+     - 1.883
+     - 3.528
      - extracted core, other blocks schematic
      - met
    * - decode_rise
      - printed
      - us
-     - 2.748
-     - 2.607
-     - 3.183
+     - 2.745
+     - 2.576
+     - 3.174
      - extracted core, other blocks schematic
      - printed
    * - decode_fall
      - printed
      - us
-     - 7.197
-     - 8.066
-     - 5.829
+     - 7.343
+     - 8.308
+     - 5.95
      - extracted core, other blocks schematic
      - printed
    * - startup_ready
      - printed
      - us
      - 
-     - 110.6
+     - 109.8
      - 
      - extracted core, other blocks schematic
      - printed
@@ -238,31 +238,31 @@
    * - detector_step
      - printed
      - mV
-     - 18.39
-     - 19.72
-     - 16.57
+     - 18.34
+     - 19.73
+     - 16.56
      - model against extracted core
      - printed
    * - filter_q
      - printed
      - 
-     - 0.697
-     - 0.7039
-     - 0.6912
+     - 
+     - 
+     - 
      - extracted core, other blocks schematic
-     - printed
+     - not measured
    * - filter_compression
      - printed
      - %
-     - 1.651
-     - 1.478
-     - 1.507
+     - 
+     - 
+     - 
      - extracted core, other blocks schematic
-     - printed
+     - not measured
    * - offset_hysteresis
      - printed
      - mV
-     - 5.192 to 6.642 (30 samples)
+     - 4.827 to 6.306 (30 samples)
      - 
      - 
      - schematic
@@ -286,9 +286,9 @@
    * - search_cooled_20c
      - at least 0
      - mV
-     - 2.404
-     - 2.397
-     - 2.577
+     - 2.423
+     - 2.37
+     - 2.604
      - model
      - met
    * - record_false_wakes_40mv
@@ -326,17 +326,17 @@
    * - search_cooled_70c
      - printed
      - mV
-     - -0.8768
-     - -0.9544
-     - -1.053
+     - -0.9119
+     - -0.9595
+     - -1.046
      - model
      - printed
    * - search_single_trial_below
      - printed
      - %
-     - 48
-     - 63
-     - 72
+     - 31
+     - 49
+     - 61
      - model
      - printed
    * - search_single_trial_at

@@ -97,9 +97,13 @@ threshold_search finds beside the model.
 
 The table below holds every row of signoff/saswur.toml at the corners it
 names, with the source of each figure. It was written by
-benches/results_table.py from one `.ci/run` of commit 90485f7 on a clean
-clone with an empty HOME, on an 8-core machine, which ended SIGNOFF PASS for both configurations with
-exit 0. Every row is met and the four planted faults are caught. The
+benches/results_table.py from one `.ci/run` of commit 77aa4a3 on a clean
+clone with an empty HOME, on an 8-core machine. It ended SIGNOFF PASS for
+the core and SIGNOFF FAIL for the receiver, because the filter bench's
+operating point at tt failed and the cutoff row got no value. The bench was
+mended after that run and ran alone at the three corners, but the whole run
+has not been made again (ci-run in signoff/pending). Every other row is met
+and the four planted faults are caught. The
 project's own open items, which no row judges, are in signoff/pending. The
 datasheet gives the same results with the margins.
 
@@ -108,44 +112,44 @@ datasheet gives the same results with the margins.
 | function_typical | at most 0 |  | 0 |  |  | extracted core, other blocks schematic | met |
 | decode_40mv | at most 0 |  | 0 | 0 | 0 | extracted core, other blocks schematic | met |
 | quiet_rf_off | at most 0 |  | 0 | 0 | 0 | extracted core, other blocks schematic | met |
-| supply_gain | at most -36 | dB | -51.92 | -55.22 | -55.39 | extracted core, other blocks schematic | met |
-| cutoff | at least 49, at most 91 | kHz | 81.56 | 80.46 | 81.11 | extracted core, other blocks schematic | met |
-| offset_trimmed | at least -1.5, at most 1.5 | mV | -0.7678 to 0.821 (30 samples) |  |  | schematic | met |
-| power | at most 0.7 | uW | 0.6973 |  |  | extracted core, other blocks schematic | met |
-| model_step | at most 15 | % | -1.612 | -1.61 | -1.581 | model against extracted core | met |
-| bias_loop_margin | at least 45 | deg | 83.25 | 82.86 | 83.98 | extracted core, other blocks schematic | met |
-| cm_loop_margin | at least 45 | deg | 63.84 | 65.08 | 63.74 | extracted core, other blocks schematic | met |
-| startup | at most 200 | us |  | 110.6 |  | extracted core, other blocks schematic | met |
+| supply_gain | at most -36 | dB | -45.33 | -46.59 | -45.84 | extracted core, other blocks schematic | met |
+| cutoff | at least 49, at most 91 | kHz |  |  |  | extracted core, other blocks schematic | error |
+| offset_trimmed | at least -1.5, at most 1.5 | mV | -0.7365 to 0.6457 (30 samples) |  |  | schematic | met |
+| power | at most 0.7 | uW | 0.6942 |  |  | extracted core, other blocks schematic | met |
+| model_step | at most 15 | % | -2.039 | -1.714 | -1.531 | model against extracted core | met |
+| bias_loop_margin | at least 45 | deg | 83.19 | 82.83 | 83.92 | extracted core, other blocks schematic | met |
+| cm_loop_margin | at least 45 | deg | 63.83 | 65.1 | 63.74 | extracted core, other blocks schematic | met |
+| startup | at most 200 | us |  | 109.8 |  | extracted core, other blocks schematic | met |
 | logic_bench | at most 0 |  | 0 |  |  | RTL | met |
 | logic_reset | at most 0 |  | 0 |  |  | RTL | met |
 | flow_violations | at most 0 |  | 0 |  |  | routed logic | met |
 | flow_setup | at least 0 | ns | 9.25 |  |  | routed logic | met |
 | flow_hold | at least 0 | ns | 0.1297 |  |  | routed logic | met |
 | decode_25mv | at most 0 |  | 0 |  |  | extracted core, other blocks schematic | printed |
-| supply_gain_stretch | at most -46 | dB | -51.92 | -55.22 | -55.39 | extracted core, other blocks schematic | printed |
-| offset_untrimmed | printed | mV | -18.08 to 15.94 (30 samples) |  |  | schematic | printed |
+| supply_gain_stretch | at most -46 | dB | -45.33 | -46.59 | -45.84 | extracted core, other blocks schematic | printed |
+| offset_untrimmed | printed | mV | -19.77 to 15.14 (30 samples) |  |  | schematic | printed |
 | decode_mcu_sampling | at most 0 |  | 0 | 0 | 0 | extracted core, other blocks schematic | met |
 | preset_sets_wake | at least 1 |  | 1 | 1 | 1 | extracted core, other blocks schematic | met |
 | quiet_code_in_range | at most 29 |  | 18 | 18 | 18 | extracted core, other blocks schematic | met |
-| release_margin | at least 0 | mV | 2.229 | 2.089 | 3.664 | extracted core, other blocks schematic | met |
-| decode_rise | printed | us | 2.748 | 2.607 | 3.183 | extracted core, other blocks schematic | printed |
-| decode_fall | printed | us | 7.197 | 8.066 | 5.829 | extracted core, other blocks schematic | printed |
-| startup_ready | printed | us |  | 110.6 |  | extracted core, other blocks schematic | printed |
+| release_margin | at least 0 | mV | 1.919 | 1.883 | 3.528 | extracted core, other blocks schematic | met |
+| decode_rise | printed | us | 2.745 | 2.576 | 3.174 | extracted core, other blocks schematic | printed |
+| decode_fall | printed | us | 7.343 | 8.308 | 5.95 | extracted core, other blocks schematic | printed |
+| startup_ready | printed | us |  | 109.8 |  | extracted core, other blocks schematic | printed |
 | comparator_edges | at least 1, at most 1 |  | 1 | 1 | 1 | schematic | met |
 | detector_drain | printed | U_T | 1.525 | 1.564 | 1.509 | model against extracted core | printed |
-| detector_step | printed | mV | 18.39 | 19.72 | 16.57 | model against extracted core | printed |
-| filter_q | printed |  | 0.697 | 0.7039 | 0.6912 | extracted core, other blocks schematic | printed |
-| filter_compression | printed | % | 1.651 | 1.478 | 1.507 | extracted core, other blocks schematic | printed |
-| offset_hysteresis | printed | mV | 5.192 to 6.642 (30 samples) |  |  | schematic | printed |
+| detector_step | printed | mV | 18.34 | 19.73 | 16.56 | model against extracted core | printed |
+| filter_q | printed |  |  |  |  | extracted core, other blocks schematic | not measured |
+| filter_compression | printed | % |  |  |  | extracted core, other blocks schematic | not measured |
+| offset_hysteresis | printed | mV | 4.827 to 6.306 (30 samples) |  |  | schematic | printed |
 | record_40mv | at most 0 |  | 0 | 0 | 0 | model | met |
 | record_mcu_40mv | printed |  | 0 | 0 | 0 | model | printed |
-| search_cooled_20c | at least 0 | mV | 2.404 | 2.397 | 2.577 | model | met |
+| search_cooled_20c | at least 0 | mV | 2.423 | 2.37 | 2.604 | model | met |
 | record_false_wakes_40mv | printed |  | 0 | 0 | 0 | model | printed |
 | record_25mv | printed |  | 0 | 0 | 0 | model | printed |
 | record_false_wakes_25mv | printed |  | 0 | 0 | 0 | model | printed |
 | record_false_wakes_off | printed |  | 0 | 0 | 0 | model | printed |
-| search_cooled_70c | printed | mV | -0.8768 | -0.9544 | -1.053 | model | printed |
-| search_single_trial_below | printed | % | 48 | 63 | 72 | model | printed |
+| search_cooled_70c | printed | mV | -0.9119 | -0.9595 | -1.046 | model | printed |
+| search_single_trial_below | printed | % | 31 | 49 | 61 | model | printed |
 | search_single_trial_at | printed | % | 0 | 0 | 0 | model | printed |
 
 The decode timing comes from a carrier grid that reads the detector step low
