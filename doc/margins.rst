@@ -30,6 +30,12 @@ the corners and samples of the same run and its distance from the limit.
      - ff_hot
      - 0
      - 
+   * - startup
+     - at most 200
+     - 109.8
+     - ss_cold
+     - 90.23
+     - us
    * - supply_gain
      - at most -36
      - -45.33
@@ -55,10 +61,10 @@ the corners and samples of the same run and its distance from the limit.
      - 0.0058
      - uW
    * - model_step
-     - at most 15
-     - -1.531
-     - ff_hot
-     - 16.53
+     - at least -15, at most 15
+     - -2.039
+     - tt
+     - 12.96
      - %
    * - bias_loop_margin
      - at least 45
@@ -72,12 +78,6 @@ the corners and samples of the same run and its distance from the limit.
      - ff_hot
      - 18.74
      - deg
-   * - startup
-     - at most 200
-     - 109.8
-     - ss_cold
-     - 90.23
-     - us
    * - logic_bench
      - at most 0
      - 0

@@ -27,12 +27,28 @@
      - 0
      - extracted core, other blocks schematic
      - met
+   * - decode_25mv
+     - at most 0
+     - 
+     - 0
+     - 
+     - 
+     - extracted core, other blocks schematic
+     - printed
    * - quiet_rf_off
      - at most 0
      - 
      - 0
      - 0
      - 0
+     - extracted core, other blocks schematic
+     - met
+   * - startup
+     - at most 200
+     - us
+     - 
+     - 109.8
+     - 
      - extracted core, other blocks schematic
      - met
    * - supply_gain
@@ -68,7 +84,7 @@
      - extracted core, other blocks schematic
      - met
    * - model_step
-     - at most 15
+     - at least -15, at most 15
      - %
      - -2.039
      - -1.714
@@ -89,14 +105,6 @@
      - 63.83
      - 65.1
      - 63.74
-     - extracted core, other blocks schematic
-     - met
-   * - startup
-     - at most 200
-     - us
-     - 
-     - 109.8
-     - 
      - extracted core, other blocks schematic
      - met
    * - logic_bench
@@ -139,14 +147,6 @@
      - 
      - routed logic
      - met
-   * - decode_25mv
-     - at most 0
-     - 
-     - 0
-     - 
-     - 
-     - extracted core, other blocks schematic
-     - printed
    * - supply_gain_stretch
      - at most -46
      - dB

@@ -111,21 +111,21 @@ datasheet gives the same results with the margins.
 |---|---|---|---|---|---|---|---|
 | function_typical | at most 0 |  | 0 |  |  | extracted core, other blocks schematic | met |
 | decode_40mv | at most 0 |  | 0 | 0 | 0 | extracted core, other blocks schematic | met |
+| decode_25mv | at most 0 |  | 0 |  |  | extracted core, other blocks schematic | printed |
 | quiet_rf_off | at most 0 |  | 0 | 0 | 0 | extracted core, other blocks schematic | met |
+| startup | at most 200 | us |  | 109.8 |  | extracted core, other blocks schematic | met |
 | supply_gain | at most -36 | dB | -45.33 | -46.59 | -45.84 | extracted core, other blocks schematic | met |
 | cutoff | at least 49, at most 91 | kHz |  |  |  | extracted core, other blocks schematic | error |
 | offset_trimmed | at least -1.5, at most 1.5 | mV | -0.7365 to 0.6457 (30 samples) |  |  | schematic | met |
 | power | at most 0.7 | uW | 0.6942 |  |  | extracted core, other blocks schematic | met |
-| model_step | at most 15 | % | -2.039 | -1.714 | -1.531 | model against extracted core | met |
+| model_step | at least -15, at most 15 | % | -2.039 | -1.714 | -1.531 | model against extracted core | met |
 | bias_loop_margin | at least 45 | deg | 83.19 | 82.83 | 83.92 | extracted core, other blocks schematic | met |
 | cm_loop_margin | at least 45 | deg | 63.83 | 65.1 | 63.74 | extracted core, other blocks schematic | met |
-| startup | at most 200 | us |  | 109.8 |  | extracted core, other blocks schematic | met |
 | logic_bench | at most 0 |  | 0 |  |  | RTL | met |
 | logic_reset | at most 0 |  | 0 |  |  | RTL | met |
 | flow_violations | at most 0 |  | 0 |  |  | routed logic | met |
 | flow_setup | at least 0 | ns | 9.25 |  |  | routed logic | met |
 | flow_hold | at least 0 | ns | 0.1297 |  |  | routed logic | met |
-| decode_25mv | at most 0 |  | 0 |  |  | extracted core, other blocks schematic | printed |
 | supply_gain_stretch | at most -46 | dB | -45.33 | -46.59 | -45.84 | extracted core, other blocks schematic | printed |
 | offset_untrimmed | printed | mV | -19.77 to 15.14 (30 samples) |  |  | schematic | printed |
 | decode_mcu_sampling | at most 0 |  | 0 | 0 | 0 | extracted core, other blocks schematic | met |
