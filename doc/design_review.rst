@@ -325,6 +325,14 @@ README.md.
        stated.
      - README.md, datasheet, doc/crossings.rst
      - Fixed.
+   * - DAC under code 16
+     - An open item gave nA of code-line current and codes under 16 off the
+       staircase.
+     - record
+     - Item withdrawn. Its figures likely came from an operating point
+       taken without a Newton step.
+     - offset bench trim codes
+     - Withdrawn.
 
 5 Recorded runs outside CI
 ==========================
