@@ -16,8 +16,8 @@
    * - comparator
      - ss_cold
      - 1
-     - 3.2
-     - 3.2
+     - 3.3
+     - 3.3
    * - comparator
      - tt
      - 1
@@ -26,18 +26,18 @@
    * - decode
      - ff_hot_rf_mv_40
      - 1
-     - 25.1
-     - 25.1
+     - 25.8
+     - 25.8
    * - decode
      - ss_cold_rf_mv_40
      - 1
-     - 26.2
-     - 26.2
+     - 26.3
+     - 26.3
    * - decode
      - tt_rf_mv_25
      - 1
-     - 25.6
-     - 25.6
+     - 25.0
+     - 25.0
    * - decode
      - tt_rf_mv_40
      - 1
@@ -46,48 +46,48 @@
    * - filter
      - ff_hot
      - 1
-     - 0.1
-     - 0.1
+     - 0.3
+     - 0.3
    * - filter
      - ss_cold
      - 1
-     - 1.3
-     - 1.3
+     - 1.8
+     - 1.8
    * - filter
      - tt
      - 1
-     - 2.1
-     - 2.1
+     - 1.6
+     - 1.6
    * - offset
      - tt, all samples
      - 30
-     - 6.5
+     - 6.6
      - 0.3
    * - power
      - tt
      - 1
-     - 1.9
-     - 1.9
+     - 1.8
+     - 1.8
    * - quiet
      - ff_hot
      - 1
-     - 7.5
-     - 7.5
+     - 8.1
+     - 8.1
    * - quiet
      - ss_cold
      - 1
-     - 8.3
-     - 8.3
+     - 9.5
+     - 9.5
    * - quiet
      - tt
      - 1
-     - 7.9
-     - 7.9
+     - 8.6
+     - 8.6
    * - stability
      - ff_hot
      - 1
-     - 0.1
-     - 0.1
+     - 0.2
+     - 0.2
    * - stability
      - ss_cold
      - 1
@@ -101,25 +101,25 @@
    * - startup
      - ss_cold
      - 1
-     - 10.4
-     - 10.4
+     - 10.5
+     - 10.5
    * - supply
      - ff_hot
      - 1
-     - 1.3
-     - 1.3
+     - 1.5
+     - 1.5
    * - supply
      - ss_cold
      - 1
-     - 1.5
-     - 1.5
+     - 1.6
+     - 1.6
    * - supply
      - tt
      - 1
-     - 1.4
-     - 1.4
+     - 1.3
+     - 1.3
    * - all
      - 
      - 51
-     - 162.5
-     - 26.2
+     - 166.1
+     - 26.3

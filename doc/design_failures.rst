@@ -520,9 +520,9 @@ the receiver (crossing-op in signoff/pending).
 With the shields three pitches off, the filter bench's operating point at
 tt failed in the CI run of commit 77aa4a3, gmin and source stepping and
 then the transient, with a time step too small at pbias. With a plain
-Newton start ahead of them it ran at tt, ss_cold and ff_hot with the same
-figures, cutoff 81.25 kHz at tt (signoff sim filter and scratch runs of the
-CI run's decks).
+Newton start ahead of them it ran at tt, ss_cold and ff_hot alone (signoff
+sim filter and scratch runs of the CI run's decks) and in the CI run of
+commit 8c2dea7.
 
 The figures after these changes are in README.md for the corners and in
 doc/crossings.rst for the crossings. The stretch limit of -46 dB is reached

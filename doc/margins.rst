@@ -44,9 +44,9 @@ the corners and samples of the same run and its distance from the limit.
      - dB
    * - cutoff
      - at least 49, at most 91
-     - not measured
-     - 
-     - 
+     - 81.25
+     - tt
+     - 9.747
      - kHz
    * - offset_trimmed
      - at least -1.5, at most 1.5

@@ -62,11 +62,11 @@
    * - cutoff
      - at least 49, at most 91
      - kHz
-     - 
-     - 
-     - 
+     - 81.25
+     - 80.16
+     - 80.98
      - extracted core, other blocks schematic
-     - error
+     - met
    * - offset_trimmed
      - at least -1.5, at most 1.5
      - mV
@@ -246,19 +246,19 @@
    * - filter_q
      - printed
      - 
-     - 
-     - 
-     - 
+     - 0.6959
+     - 0.7029
+     - 0.6896
      - extracted core, other blocks schematic
-     - not measured
+     - printed
    * - filter_compression
      - printed
      - %
-     - 
-     - 
-     - 
+     - 1.66
+     - 1.481
+     - 1.412
      - extracted core, other blocks schematic
-     - not measured
+     - printed
    * - offset_hysteresis
      - printed
      - mV

@@ -97,15 +97,12 @@ threshold_search finds beside the model.
 
 The table below holds every row of signoff/saswur.toml at the corners it
 names, with the source of each figure. It was written by
-benches/results_table.py from one `.ci/run` of commit 77aa4a3 on a clean
+benches/results_table.py from one `.ci/run` of commit 8c2dea7 on a clean
 clone with an empty HOME, on an 8-core machine. It ended SIGNOFF PASS for
-the core and SIGNOFF FAIL for the receiver, because the filter bench's
-operating point at tt failed and the cutoff row got no value. The bench was
-mended after that run and ran alone at the three corners, but the whole run
-has not been made again (ci-run in signoff/pending). Every other row is met
-and the four planted faults are caught. The
-project's own open items, which no row judges, are in signoff/pending. The
-datasheet gives the same results with the margins.
+the core and for the receiver. Every row is met or printed, and the four
+planted faults are caught. The project's own open items, which no row
+judges, are in signoff/pending. The datasheet gives the same results with
+the margins.
 
 | Row | Limit | Unit | tt | ss_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|---|
@@ -115,7 +112,7 @@ datasheet gives the same results with the margins.
 | quiet_rf_off | at most 0 |  | 0 | 0 | 0 | extracted core, other blocks schematic | met |
 | startup | at most 200 | us |  | 109.8 |  | extracted core, other blocks schematic | met |
 | supply_gain | at most -36 | dB | -45.33 | -46.59 | -45.84 | extracted core, other blocks schematic | met |
-| cutoff | at least 49, at most 91 | kHz |  |  |  | extracted core, other blocks schematic | error |
+| cutoff | at least 49, at most 91 | kHz | 81.25 | 80.16 | 80.98 | extracted core, other blocks schematic | met |
 | offset_trimmed | at least -1.5, at most 1.5 | mV | -0.7365 to 0.6457 (30 samples) |  |  | schematic | met |
 | power | at most 0.7 | uW | 0.6942 |  |  | extracted core, other blocks schematic | met |
 | model_step | at least -15, at most 15 | % | -2.039 | -1.714 | -1.531 | model against extracted core | met |
@@ -138,8 +135,8 @@ datasheet gives the same results with the margins.
 | comparator_edges | at least 1, at most 1 |  | 1 | 1 | 1 | schematic | met |
 | detector_drain | printed | U_T | 1.525 | 1.564 | 1.509 | model against extracted core | printed |
 | detector_step | printed | mV | 18.34 | 19.73 | 16.56 | model against extracted core | printed |
-| filter_q | printed |  |  |  |  | extracted core, other blocks schematic | not measured |
-| filter_compression | printed | % |  |  |  | extracted core, other blocks schematic | not measured |
+| filter_q | printed |  | 0.6959 | 0.7029 | 0.6896 | extracted core, other blocks schematic | printed |
+| filter_compression | printed | % | 1.66 | 1.481 | 1.412 | extracted core, other blocks schematic | printed |
 | offset_hysteresis | printed | mV | 4.827 to 6.306 (30 samples) |  |  | schematic | printed |
 | record_40mv | at most 0 |  | 0 | 0 | 0 | model | met |
 | record_mcu_40mv | printed |  | 0 | 0 | 0 | model | printed |
